@@ -1,0 +1,56 @@
+gumsigma run: the whole modulator with one DC input from a supply ramp
+
+.include ../ip/gumsigma.spice
+
+.param vin=0.032
+.param tramp=5u
+
+* SUPPLY AND BIAS
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+ibias ibias 0 pwl(0 0 {tramp} 10u)
+
+* BRIDGE
+vbp bridgep 0 {vcm+vin/2}
+vbn bridgen 0 {vcm-vin/2}
+rbp bridgep inp 2.5k
+rbn bridgen inn 2.5k
+
+* REFERENCE PAIR
+vrp refsp 0 {vcm+0.025}
+vrn refsn 0 {vcm-0.025}
+rrp refsp refp 2
+rrn refsn refn 2
+
+* CLOCK
+vclk clks 0 pulse(0 {vdd} {tramp} 2n 2n 498n 1u)
+rclk clks clk 200
+
+xdut inp inn refp refn ibias clk bs vdd 0 gumsigma
+
+.options method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) i(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn)
+tran 10n 256u uic
+
+let pdd = -v(vdd)*i(vdd)
+meas tran pdd_avg avg pdd from=55u to=255u
+let power_mw = 1000*pdd_avg
+print power_mw
+
+let vdd = v(vdd)
+let clk = v(clk)
+let bs = v(bs)
+let outp = v(xdut.x1p)
+let outn = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
+let sump = v(xdut.sump)
+let sumn = v(xdut.sumn)
+linearize vdd clk bs outp outn x2p x2n sump sumn
+wrdata loop_run.dat vdd clk bs outp outn x2p x2n sump sumn
+.endc
+
+.end

@@ -1,0 +1,91 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the
+plan. Each finding below is a case that they worked through step by step. Findings R1 to R7
+came from the first reading, S1 and S2 from a second reading of the same plan. No limit was
+eased to resolve any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - R1
+     - With the outer crossover at 4 kHz the loop needed about 40 us to settle, so the
+       window of cycles 50 to 250 carried 1.8 % gain error at typical and 4.2 % at
+       slow_cold, and 6.4 % when -30 mV followed +32 mV in one run.
+     - serious
+     - Crossover raised to 10 kHz (Cint 112.7 pF a side), filter poles at 25 and 100 kHz.
+       The two inputs are separate transients, each starting from its own supply ramp.
+     - ``bench/loop.sp`` (two ramped runs), rows loop_gain_typical, loop_gain and
+       loop_startup; model_agree once the model exists
+   * - R2
+     - Cint is the only feedback around the first OTA, so with no DC path its output rails
+       on any microvolt of imbalance whenever the modulator loop is open. A low-frequency
+       reading then reports the loop's zero DC gain, not the OTA's. int2 rails the same way
+       with BS held.
+     - serious
+     - Benches that open the modulator loop close it at DC with a bench servo through a
+       sub-hertz RC (X1/B to the replica side, X2 to int2's input). The DC gain is the OTA's
+       own d(OUTP-OUTN)/d(SUMP-SUMN) at that point, and the margin comes from the loop
+       broken at the OTA output.
+     - ``int1_loop``, ``int2_loop`` and ``noise`` write their differential operating point
+       and their post scripts fail when it is more than 50 mV from balance
+       (``bench/post/margins.py``, ``bench/post/noise_density.py``)
+   * - R3
+     - The DAC draws VREF*(1-m^2)/(2*R1) from REFP, so a reference source resistance Rs
+       gives HD3 of 0.16*Rs/R1, which reaches -72 dB at 16 ohm and moves the +32 mV mean
+       by 1.9 uV per ohm.
+     - moderate
+     - The reference pair must come from at most 2 ohm including wiring. The loop bench
+       uses 2 ohm. The model will carry Rs as a parameter.
+     - ``bench/loop.sp``; model_thd and model_agree (not built yet)
+   * - R4
+     - The distortion budget took in-loop HD3 as HD3open divided by the loop gain. In this
+       loop it is 3*HD3open*f/fc0, and an offset between the pairs makes no in-loop HD2.
+     - moderate
+     - Budget corrected: about -96 dB at typical and -92 dB at slow_cold with the 10 kHz
+       crossover. Loop gain at 100 Hz, not device area, is the lever for the stretch row.
+     - model_thd, model_thd_mc, model_thd_stretch (not built yet)
+   * - R5
+     - With 600 um2 pair devices the worst of 20 mismatch samples failed the 0.02 %
+       residual in about 3 % of seed sets.
+     - moderate
+     - Every pair device is at least 1000 um2 with Vov of at least 0.3 V at typical.
+     - ``bench/gm_match.sp``, rows gm_match and gm_match_mc; core_match once the core is
+       drawn
+   * - R6
+     - The CI estimate of 30 minutes was low by the plan's own run times.
+     - moderate
+     - CI budget of 40 minutes, each run with a CPU cap, faults on short benches.
+     - ``.ci/run`` prints the elapsed time of each configuration; the README records the
+       CPU time of each bench
+   * - R7
+     - With B = 16, X1 reached +-0.40 V a side at slow_cold and left the Gm2 tails 0.05 V
+       above Vdsat.
+     - moderate
+     - B = 12.5 (a2 = 0.625 V, Gm2 = 6.4 uS).
+     - row loop_headroom at every corner
+   * - S1
+     - The rows that the specification states on the extracted core (matching with
+       mismatch, first-integrator gain and margin, noise) sit in the models configuration,
+       which simulates the core schematic until the core has a layout. Wiring on the
+       summing nodes could then cost margin that no row sees.
+     - serious
+     - Not built yet. Once the core is drawn it gets its layout key in
+       ``signoff/gumsigma.toml``, so gm_match, gm_match_mc, int1_loop and noise load the
+       core extracted from the current layout and fail when that layout is missing.
+     - listed in ``signoff/pending`` until the drawn core exists
+   * - S2
+     - A servo at the replica gates holds them at AC ground at 1 kHz and so shorts the
+       reconstruction filter's noise (35 nV/rtHz) in the noise bench.
+     - moderate
+     - The noise bench applies its servo at REFP/REFN, ahead of the filter, and adds
+       nothing at the replica gates.
+     - ``bench/noise.sp``; its post script reports the filter's share and fails when the
+       filter resistors are missing from the noise breakdown

@@ -1,0 +1,37 @@
+* gumsigma: second-order Gm-C continuous-time sigma-delta modulator, top level
+
+.include core.spice
+.include int2.spice
+.include quantiser.spice
+.include dac_filter.spice
+.include bias.spice
+
+.subckt gumsigma INP INN REFP REFN IBIAS CLK BS VDD VSS
+
+* BLOCKS
+xbias IBIAS ibc ibi ibq vcms vcmx VDD VSS bias
+xcore INP INN fbp fbn sump sumn sumn sump sump sumn x1p x1n ibc vcms vcmx VDD VSS core
+xint2 x1p x1n x2p x2n BS bsb ibi vcmx VDD VSS int2
+xquant x2p x2n CLK BS bsb ibq VDD VSS quantiser
+xdac REFP REFN BS bsb fbp fbn VDD VSS dac_filter
+
+* FIRST INTEGRATOR CAPACITORS
+* 112.7 pF a side: gm1/(B*2*pi*10 kHz) with gm1 = 89 uS and B = 12.5
+xcip sump x1p cap_cmim w=47u l=47u m=34
+xcin sumn x1n cap_cmim w=47u l=47u m=34
+
+* ESTIMATED WIRE LOADS
+* summing nodes run to the Cint array; BS and BSB reach int2 and all four DAC legs
+cwsp sump VSS 100f
+cwsn sumn VSS 100f
+cwxp x1p VSS 100f
+cwxn x1n VSS 100f
+cw2p x2p VSS 50f
+cw2n x2n VSS 50f
+cwfp fbp VSS 50f
+cwfn fbn VSS 50f
+cwbs BS VSS 200f
+cwbb bsb VSS 200f
+cwck CLK VSS 100f
+
+.ends gumsigma
