@@ -54,7 +54,7 @@ print sum_mv >> op.txt
 
 noise v(x1p,x1n) vin dec 20 10 100k 1
 setplot noise1
-wrdata noise.dat all
+wrdata noise.dat inoise_spectrum onoise_spectrum onoise_n.xdac.xr1p.nr1 onoise_n.xdac.xr1n.nr1 onoise_n.xdac.xr2p.nr1 onoise_n.xdac.xr2n.nr1
 .endc
 
 .end
