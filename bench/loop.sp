@@ -9,6 +9,7 @@ gumsigma loop: +32 mV and -30 mV DC inputs, each from its own supply ramp
 * the reference current ramps with the supply so that nothing is forced while VDD is low
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibias ibias 0 pwl(0 0 {tramp} 10u)
+cibias ibias 0 1p
 
 * BRIDGE
 * 5 kohm arms, so 2.5 kohm a side at the bridge common mode
@@ -31,7 +32,9 @@ rclk clks clk 200
 
 xdut inp inn refp refn ibias clk bs vdd 0 gumsigma
 
-.options method=gear reltol=1e-4
+* The time step is held to 10 ns and every node has a 1 Tohm shunt: with 20 ns steps the
+* transient stopped at clock edges with 'timestep too small' in about one run of three.
+.options method=trap reltol=1e-4 rshunt=1e12
 
 .control
 set wr_singlescale
@@ -43,7 +46,7 @@ set runs = ( p32 m30 )
 foreach vin 0.032 -0.030
   alterparam vin=$vin
   reset
-  tran 10n 256u uic
+  tran 10n 256.5u uic
 
   if $vin > 0
     let pdd = -v(vdd)*i(vdd)

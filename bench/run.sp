@@ -8,6 +8,7 @@ gumsigma run: the whole modulator with one DC input from a supply ramp
 * SUPPLY AND BIAS
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 ibias ibias 0 pwl(0 0 {tramp} 10u)
+cibias ibias 0 1p
 
 * BRIDGE
 vbp bridgep 0 {vcm+vin/2}
@@ -27,13 +28,15 @@ rclk clks clk 200
 
 xdut inp inn refp refn ibias clk bs vdd 0 gumsigma
 
-.options method=gear reltol=1e-4
+* The time step is held to 10 ns and every node has a 1 Tohm shunt: with 20 ns steps the
+* transient stopped at clock edges with 'timestep too small' in about one run of three.
+.options method=trap reltol=1e-4 rshunt=1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn)
-tran 10n 256u uic
+tran 10n 256.5u uic
 
 let pdd = -v(vdd)*i(vdd)
 meas tran pdd_avg avg pdd from=55u to=255u

@@ -6,6 +6,9 @@ plan. Each finding below is a case that they worked through step by step. Findin
 came from the first reading, S1 and S2 from a second reading of the same plan. No limit was
 eased to resolve any of them.
 
+One change to the plan came later: the summing-node CMFB trims the pair tails rather than
+the summing-node PMOS sources (see the design notes). It has not had a review of its own yet.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 36 8 30 22
@@ -31,7 +34,8 @@ eased to resolve any of them.
        with BS held.
      - serious
      - Benches that open the modulator loop close it at DC with a bench servo through a
-       sub-hertz RC (X1/B to the replica side, X2 to int2's input). The DC gain is the OTA's
+       sub-hertz RC: X1/B to the replica gates, or to REFP/REFN in the noise bench, and X2 to
+       int2's input (int2_loop) or to its BS/BSB (int1_loop). The DC gain is the OTA's
        own d(OUTP-OUTN)/d(SUMP-SUMN) at that point, and the margin comes from the loop
        broken at the OTA output.
      - ``int1_loop``, ``int2_loop`` and ``noise`` write their differential operating point
