@@ -1,36 +1,8 @@
 gumsigma run: the whole modulator with one DC input from a supply ramp
 
-.include ../ip/gumsigma.spice
+.include modulator.inc
 
 .param vin=0.032
-.param tramp=5u
-
-* SUPPLY AND BIAS
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-ibias ibias 0 pwl(0 0 {tramp} 10u)
-cibias ibias 0 1p
-
-* BRIDGE
-vbp bridgep 0 {vcm+vin/2}
-vbn bridgen 0 {vcm-vin/2}
-rbp bridgep inp 2.5k
-rbn bridgen inn 2.5k
-
-* REFERENCE PAIR
-vrp refsp 0 {vcm+0.025}
-vrn refsn 0 {vcm-0.025}
-rrp refsp refp 2
-rrn refsn refn 2
-
-* CLOCK
-vclk clks 0 pulse(0 {vdd} {tramp} 2n 2n 498n 1u)
-rclk clks clk 200
-
-xdut inp inn refp refn ibias clk bs vdd 0 gumsigma
-
-* The time step is held to 10 ns and every node has a 1 Tohm shunt: with 20 ns steps the
-* transient stopped at clock edges with 'timestep too small' in about one run of three.
-.options method=trap reltol=1e-4 rshunt=1e12
 
 .control
 set wr_singlescale
