@@ -90,6 +90,9 @@ the summing-node PMOS sources (see the design notes). It has not had a review of
        reconstruction filter's noise (35 nV/rtHz) in the noise bench.
      - moderate
      - The noise bench applies its servo at REFP/REFN, ahead of the filter, and adds
-       nothing at the replica gates.
+       nothing at the replica gates. A copy of the bench with the servo at the replica
+       gates gave 62.0 nV/rtHz with 0.19 nV/rtHz from the filter (typical, 85 C, schematic),
+       against 69.9 and 32 nV/rtHz from ``bench/noise.sp``.
      - ``bench/noise.sp``; its post script reports the filter's share and fails when the
-       filter resistors are missing from the noise breakdown
+       filter resistors are missing from the noise breakdown; the project's row
+       noise_filter holds that share to at least 10 nV/rtHz
