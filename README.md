@@ -45,8 +45,10 @@ from the Python model, which is not built yet.
 | int1_cm_pm | at least 45 deg | 86.7 deg | typical, -40 C | `int1_loop` |
 | int2_cm_pm | at least 45 deg | 79.1 deg | fast_hot, 85 C | `int2_loop` |
 | noise (estimate from .noise) | at most 80 nV/rtHz | 73.0 nV/rtHz | slow_cold, 85 C | `noise` |
+| noise_filter (project row) | at least 10 nV/rtHz | 27.7 nV/rtHz | fast_hot, 85 C | `noise` |
 
-The filter resistors contribute 32 nV/rtHz of the 69.9 nV/rtHz at typical and 85 C. The
+The filter resistors contribute 32 nV/rtHz of the 69.9 nV/rtHz at typical and 85 C, and
+the project's row noise_filter keeps that share in the noise bench. The
 core rows are judged on its schematic until the core is drawn, and `int2_loop` simulates
 `int2_open` from `ip/int2.spice` (int2 with its CMFB loop brought out to two ports) rather
 than the `int2` cell. The model rows, the agreement row and the decimator rows are not built
