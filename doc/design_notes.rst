@@ -48,8 +48,9 @@ Loop transient stopped with 'timestep too small'
 
 With a 20 ns maximum time step the loop transient stopped at a clock edge with a timestep of
 2.5e-20 s, at a different edge for each corner, input and set of options (6 us to 247 us).
-A larger transient iteration limit, KLU, a looser pivot tolerance and a shifted clock phase
-each cleared the stop that they were tried on, only for the next run to stop elsewhere. We
+A larger transient iteration limit did not move the stop. KLU, a looser pivot tolerance,
+a shifted clock phase and 1 ohm in place of the MIM capacitors' series resistance each
+cleared the stop that they were tried on, only for the next run to stop elsewhere. We
 then counted stops over eight 105 us runs at typical with different DC inputs: three of
 eight stopped with 20 ns steps and trapezoidal integration, none with 10 ns steps and
 either trapezoidal or gear integration. The loop decks now hold the step to 10 ns and put

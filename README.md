@@ -102,7 +102,7 @@ into figures.
 CPU times are for one ngspice thread, from single runs of each deck at the typical corner.
 The loop transient takes about 8 minutes, at the edge of its 8-minute budget, and the
 small benches stay well under a minute. `.ci/run` prints the elapsed time of each
-configuration: the sign-off of `signoff/gumsigma.toml` took 953 s on 8 cores, with the three
+configuration: the sign-off of `signoff/gumsigma.toml` took 1131 s on 8 cores, with the three
 loop runs in parallel.
 
 ## Files
