@@ -13,9 +13,12 @@ def density_at(frequency, spectrum, at):
 def filter_density(table, frequency, columns, at):
     """Input-referred density of the named output contributions; each must be there and nonzero."""
     gain = density_at(frequency, table.real("onoise_spectrum"), at) / density_at(frequency, table.real("inoise_spectrum"), at)
-    parts = [density_at(frequency, table.real(column), at) if np.all(table.real(column) > 0) else 0 for column in columns]
-    if min(parts) <= 0:
-        raise DataError(f"{columns[parts.index(min(parts))]} makes no noise, so the filter is missing from the breakdown")
+    parts = []
+    for column in columns:
+        spectrum = table.real(column)
+        if np.any(spectrum <= 0):
+            raise DataError(f"{column} makes no noise, so the filter is missing from the breakdown")
+        parts.append(density_at(frequency, spectrum, at))
     return float(np.sqrt(np.sum(np.square(parts)))) / gain
 
 
