@@ -2,6 +2,7 @@ gumsigma int1_loop: first integrator with its capacitors and int2 as load, modul
 
 .include ../ip/core.spice
 .include ../ip/int2.spice
+.include ../ip/cint.spice
 
 .param gain_b=12.5
 
@@ -41,13 +42,8 @@ ebsb bsb half error2low 0 -1
 
 * CORE, CINT AND LOAD
 xdut inp inn fbp fbn drainip drainin drainfp drainfn sump sumn outpc outnc ibc vcms vcmxc vdd 0 core
-xcip sump x1p cap_cmim w=47u l=47u m=34
-xcin sumn x1n cap_cmim w=47u l=47u m=34
+xcint sump sumn x1p x1n 0 cint
 xint2 x1p x1n x2p x2n bs bsb ibi vcmx vdd 0 int2
-cwsp sump 0 100f
-cwsn sumn 0 100f
-cwxp x1p 0 100f
-cwxn x1n 0 100f
 cw2p x2p 0 50f
 cw2n x2n 0 50f
 

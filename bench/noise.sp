@@ -3,6 +3,7 @@ gumsigma noise: input-referred density of both transconductors with the reconstr
 .include ../ip/core.spice
 .include ../ip/dac_filter.spice
 .include ../ip/bias.spice
+.include ../ip/cint.spice
 
 .param gain_b=12.5
 
@@ -36,8 +37,7 @@ rrefn refsn refn 2
 * CORE, CINT AND FILTER
 * BS held high: the P leg sits on REFP and the N leg on REFN
 xdut inp inn fbp fbn sump sumn sumn sump sump sumn x1p x1n ibc vcms vcmx vdd 0 core
-xcip sump x1p cap_cmim w=47u l=47u m=34
-xcin sumn x1n cap_cmim w=47u l=47u m=34
+xcint sump sumn x1p x1n 0 cint
 xdac refp refn vdd 0 fbp fbn vdd 0 dac_filter
 
 .options sparse

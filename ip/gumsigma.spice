@@ -1,6 +1,7 @@
 * gumsigma: second-order Gm-C continuous-time sigma-delta modulator, top level
 
 .include core.spice
+.include cint.spice
 .include int2.spice
 .include quantiser.spice
 .include dac_filter.spice
@@ -14,18 +15,10 @@ xcore INP INN fbp fbn sump sumn sumn sump sump sumn x1p x1n ibc vcms vcmx VDD VS
 xint2 x1p x1n x2p x2n BS bsb ibi vcmx VDD VSS int2
 xquant x2p x2n CLK BS bsb ibq VDD VSS quantiser
 xdac REFP REFN BS bsb fbp fbn VDD VSS dac_filter
-
-* FIRST INTEGRATOR CAPACITORS
-* 112.7 pF a side: gm1/(B*2*pi*10 kHz) with gm1 = 89 uS and B = 12.5
-xcip sump x1p cap_cmim w=47u l=47u m=34
-xcin sumn x1n cap_cmim w=47u l=47u m=34
+xcint sump sumn x1p x1n VSS cint
 
 * ESTIMATED WIRE LOADS
-* summing nodes run to the Cint array; BS and BSB reach int2 and all four DAC legs
-cwsp sump VSS 100f
-cwsn sumn VSS 100f
-cwxp x1p VSS 100f
-cwxn x1n VSS 100f
+* BS and BSB reach int2 and all four DAC legs
 cw2p x2p VSS 50f
 cw2n x2n VSS 50f
 cwfp fbp VSS 50f
