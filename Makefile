@@ -1,6 +1,7 @@
 # gumsigma: the main job, the tests and the sign-off
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := .venv
 CORNER ?= typical
 RUN := build/run
@@ -27,6 +28,16 @@ test: $(VENV)/ready
 # SIGN-OFF
 signoff: $(VENV)/ready
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/gumsigma.toml
+
+# LAYOUT
+# the drawn core (build/layout/core.gds) and its picture in doc/
+.PHONY: layout layout-png
+
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/render.py
 
 clean:
 	rm -rf build $(VENV)

@@ -22,8 +22,10 @@ xsinkn sinkn BN VSS VSS sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u
 * OUTPUT LOAD
 * The summing node and the outputs move together above the common-mode loops' slow pole,
 * so this capacitance sets the differential crossover and the fast common-mode pole alike.
-xcop OUTP VSS cap_cmim w=81.6u l=81.6u $ 10 pF, the common-mode loops keep 85 deg
-xcon OUTN VSS cap_cmim w=81.6u l=81.6u $ 10 pF, the common-mode loops keep 85 deg
+xcop1 OUTP VSS cap_cmim w=57.7u l=57.7u $ 5 pF, with xcop2 10 pF, the common-mode loops keep 85 deg
+xcop2 OUTP VSS cap_cmim w=57.7u l=57.7u $ 5 pF, one MIM device is at most 5625 um2
+xcon1 OUTN VSS cap_cmim w=57.7u l=57.7u $ 5 pF, with xcon2 10 pF, the common-mode loops keep 85 deg
+xcon2 OUTN VSS cap_cmim w=57.7u l=57.7u $ 5 pF, one MIM device is at most 5625 um2
 
 * OUTPUT CMFB
 * Each half is a degenerated pair, so the sensed common mode stays linear while X1 swings 0.3 V a side.
