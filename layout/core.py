@@ -382,29 +382,6 @@ x0, _, x1, _ = extent(array)
 for r in range(6):
     channels[f"array{r}"].tie = ("ptap1", "VSS", x0, x1)
 
-# output capacitors: two 5 pF units an output (rule MIM.g) on the diagonals of a 2 x 2 block,
-# with one Metal5 sheet as the bottom plate of all four
-CAP = 57.7
-xc, yc = x1 + 4.0, channels["array0"].height + 2.5
-cap_taps = []
-for i, j, net in ((0, 1, "OUTP"), (1, 1, "OUTN"), (0, 0, "OUTN"), (1, 0, "OUTP")):
-    x, y_cap = xc + i * (CAP + 1.2), yc + j * (CAP + 1.2)
-    place(pcell("cmim", w=f"{CAP}u", l=f"{CAP}u"), x, y_cap)
-    cx = x + CAP / 2
-    if j == 1:
-        box("TopMetal1", cx - 1.5, y_cap + CAP - 1.0, cx + 1.5, y_cap + CAP + 3.0)
-        place(pcell("via_stack", b_layer="Metal4", t_layer="TopMetal1"), cx, y_cap + CAP + 2.2)
-        cap_taps.append(((net, cx, y_cap + CAP + 2.2, "Metal4"), "array6"))
-    else:
-        box("TopMetal1", cx - 1.5, y_cap - 3.0, cx + 1.5, y_cap + 1.0)
-        place(pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1"), cx, y_cap - 2.2)
-        cap_taps.append(((net, cx, y_cap - 2.2, "Metal3"), "array0"))
-xm, y_sheet = xc + CAP + 0.6, yc + 2 * CAP + 1.2
-box("Metal5", xm - 0.6, y_sheet, xm + 0.6, y_sheet + 2.6)
-place(pcell("via_stack", b_layer="Metal4", t_layer="Metal5"), xm, y_sheet + 1.8)
-cap_taps.append((("VSS", xm, y_sheet + 1.8, "Metal4"), "array6"))
-assert y_sheet + 3.1 < channels["array6"].y, "capacitors reach the channel above the array"
-
 # OTA, bias and CMFB rows
 n_low, middles = row(N_LOW, y, "up", "array6", "lower")
 thick_oxide(n_low)
@@ -425,6 +402,29 @@ px0, py0, px1, _ = extent(p_row)
 box("NWell", px0 - 1.0, py0 - 0.3, px1 + 1.0, channels["upper"].lane_y("VDD") + 1.2)
 y += channels["upper"].height
 row(RESISTORS, y, "down", "upper", None)
+
+# output capacitors: two 5 pF units an output (rule MIM.g) in one column right of the array
+# and the rows, OUTP at both ends and OUTN between them, with one Metal5 sheet as the bottom
+# plate of all four. Each unit is tapped on its left side, because the inner two have no
+# free edge above or below, and the OUTN taps sit further out to pass the OUTP taps.
+CAP = 57.7
+xc, yc = x1 + 5.2, 1.4
+cap_taps = []
+for k, (net, channel) in enumerate((("OUTP", "array0"), ("OUTN", "array0"),
+                                    ("OUTN", "array6"), ("OUTP", "array6"))):
+    y_cap = yc + k * (CAP + 1.2)
+    place(pcell("cmim", w=f"{CAP}u", l=f"{CAP}u"), xc, y_cap)
+    x_tap, y_tap = xc - (2.2 if net == "OUTP" else 3.6), y_cap + CAP / 2
+    wire = "Metal3" if y_tap > channels[channel].lane_y(net) else "Metal4"
+    box("TopMetal1", x_tap - 0.8, y_tap - 1.5, xc + 1.0, y_tap + 1.5)
+    place(pcell("via_stack", b_layer=wire, t_layer="TopMetal1"), x_tap, y_tap)
+    cap_taps.append(((net, x_tap, y_tap, wire), channel))
+xm, y_sheet = xc + CAP / 2, yc + 4 * CAP + 3 * 1.2
+box("Metal5", xm - 0.6, y_sheet, xm + 0.6, y_sheet + 2.6)
+place(pcell("via_stack", b_layer="Metal4", t_layer="Metal5"), xm, y_sheet + 1.8)
+cap_taps.append((("VSS", xm, y_sheet + 1.8, "Metal4"), "middle"))
+assert x1 + 1.0 < xc - 4.0, "capacitor taps reach the tails"
+assert y_sheet + 3.1 < channels["middle"].lane_y("VSS"), "capacitors reach the lanes above"
 
 
 # WIRING

@@ -15,5 +15,7 @@ view.max_hier()
 for layer in view.each_layer():
     layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
 view.zoom_fit()
-view.save_image(PNG, 900, 940)
+box = view.active_cellview().cell.dbbox()
+height = 900
+view.save_image(PNG, int(height * box.width() / box.height()) + 20, height)
 print(f"{PNG}: {os.path.getsize(PNG)} bytes")
