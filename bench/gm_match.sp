@@ -1,4 +1,4 @@
-gumsigma gm_match: input and replica transconductors over a +-40 mV DC sweep
+gumsigma gm_match: input and replica transconductors over a +-40 mV DC sweep, biased as in the loop
 
 .include ../ip/core.spice
 
@@ -22,14 +22,20 @@ rinn inns inn 2.5k
 rfbp fbps fbp 30k
 rfbn fbns fbn 30k
 
-* HELD NODES
-* Each drain is held at the summing-node common mode by its own source, which reads its current.
-voip vcms oip 0
-voin vcms oin 0
-vofp vcms ofp 0
-vofn vcms ofn 0
-vsump vcms sump 0
-vsumn vcms sumn 0
+* CROSSED DRAINS
+* Each drain reaches its summing node as at the top level, through a source that reads its current.
+voip sump oip 0
+voin sumn oin 0
+vofp sumn ofp 0
+vofn sump ofn 0
+
+* SUMMING-NODE SERVO
+* A differential current of 1 A/V holds SUMP - SUMN at zero in place of the OTA and Cint.
+* It carries no common-mode current, so the summing-node sources and the core's own CMFB
+* set the tails as they do in the loop.
+gservo sump sumn sump sumn 1
+
+* OTA OUTPUTS
 voutp vcmx outp 0
 voutn vcmx outn 0
 
@@ -48,6 +54,12 @@ wrdata gm_match.dat iin ifb
 let gm_in_us = 1e6*(iin[80]-iin[0])/0.08
 let gm_fb_us = 1e6*(ifb[80]-ifb[0])/0.08
 print gm_in_us gm_fb_us
+
+* BIAS AT ZERO INPUT
+let tail_in_ua = 1e6*(i(voip)[40]+i(voin)[40])
+let tail_fb_ua = 1e6*(i(vofp)[40]+i(vofn)[40])
+let sum_cm_mv = 1000*((v(sump)[40]+v(sumn)[40])/2-v(vcms)[40])
+print tail_in_ua tail_fb_ua sum_cm_mv
 .endc
 
 .end

@@ -43,7 +43,9 @@ save v(clk) v(bs) v(bsb) v(x2p) v(x2n) v(replicap) v(replican) v(xquantiser.deci
 tran 0.2n 11u 0 1n
 
 let half = v(vdd)[0]/2
-let first = (v(xquantiser.decidep)+v(xquantiser.decidedn)-abs(v(xquantiser.decidep)-v(xquantiser.decidedn)))/2
+* A decision is taken when the latch nodes are half the supply apart, not when the first
+* one passes mid-rail, because both fall together before they regenerate.
+let split = abs(v(xquantiser.decidep)-v(xquantiser.decidedn))
 let kick = abs(v(x2p)-v(x2n)-v(replicap)+v(replican))
 compose expected values 1 0 1 0 0 1 1 0 1 0
 compose small values 1 1 0 1 0 1 0 0 1 1
@@ -60,7 +62,7 @@ let k = 1
 dowhile k le 10
   let index = k - 1
   let tdecide = 1
-  meas tran tdecide trig v(clk) val=$&half rise=$&k targ first val=$&half fall=$&k > /dev/null
+  meas tran tdecide trig v(clk) val=$&half rise=$&k targ split val=$&half rise=$&k > /dev/null
   if small[index] eq 1
     let delay_small = (tdecide + delay_small + abs(tdecide - delay_small))/2
   else

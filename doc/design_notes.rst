@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a failure met while the first-cut circuits were built, with its cause and the
-fix that went in. Figures are schematic figures from the benches named.
+Each entry is a failure met while the circuits and the core layout were built, with its cause
+and the fix that went in. Each figure names its bench and says whether it comes from the
+schematic or the extracted core.
 
 Summing-node CMFB moved from the PMOS sources to the pair tails
 ----------------------------------------------------------------
@@ -65,3 +66,44 @@ Noise breakdown written as one table
 ``wrdata ... all`` of the noise plot writes contribution names that contain spaces, so the
 table cannot be read back. The noise deck writes the total densities and the four filter
 resistors by name. A missing resistor is an ngspice error and fails the run.
+
+Pair matching at ff and -40 C
+-----------------------------
+
+Once the core was drawn, ``gm_match`` simulated its extraction, where each pair device is four
+fingers with a mismatch draw of their own, so the 20 fixed seeds give other values than on the
+schematic. With the first-cut pairs (60u/17u, 1020 um2) the worst of the 20 was 0.0162 % at
+typical, 0.0193 % at slow_cold and 0.0204 % at fast_hot with -40 C (seed 7 each time), against
+the 0.02 % of the specification. The pairs' Vov falls to about 0.25 V at the fast, cold
+crossing, and the residual grows as 1/Vov^2.
+
+More Vov at the same current would lower gm, which moves Cint and raises the thermal noise,
+and it takes tail headroom at slow_cold with vcm 1.4 V. A larger area lowers the offset
+between the pairs at the same Vov and gm, and the pairs' flicker noise with it. Each pair
+device is now 80u/22.8u (1824 um2, the same W/L). On the extracted core the worst of the 20
+is 0.0140 % at fast_hot with -40 C and 0.0133 % at slow_cold, and the noise estimate fell
+from 73.0 to 64.5 nV/rtHz at slow_cold and 85 C. The project row gm_match_mc_fast_cold
+holds the 20 seeds at that crossing.
+
+Drawing the core
+----------------
+
+Every failure below was a DRC error of the kit's deck, met while ``layout/core.py`` grew.
+LVS matched at its first complete run and extraction gave no trouble.
+
+- LU.b: a device far from any substrate tie. A ptap1 strip now runs under the VSS lane of
+  every channel next to NMOS devices.
+- TGO.e: each PCell drew its own ThickGateOx box, and neighbours sat closer than the merge
+  distance of 0.86 um. One box now covers each row.
+- Cnt.d: with l = 1u the gate contacts sat 0.04 um inside the poly at the ends. The contact
+  count is now taken from (l - 0.3)/0.38.
+- Via1 off grid: vias along the drain strips used a computed pitch. They are snapped to the
+  5 nm grid.
+- M1.b: resistor terminals were drawn without the row's y offset, so the terminal via sat
+  0.13 um from the end contact. The offset is added.
+- V2.a and V2.b: vias of one net on one lane sat 0.04 to 0.6 um apart and merged into Via2
+  shapes of odd size. A second VSS lane was added above the array and one tap moved by 1 um.
+  The script now fails when two lane vias are closer than 0.8 um.
+
+Note that the markers of signoff's DRC are given in its own copy of the layout, which sits
+1.0 um higher than build/layout/core.gds.
