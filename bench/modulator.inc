@@ -28,8 +28,11 @@ rrn refsn refn 2
 vclk clks 0 pulse(0 {vdd} {tramp} 2n 2n 498n 1u)
 rclk clks clk 200
 
+* A zero-amplitude copy of the clock 1 ns late keeps a breakpoint inside every clock edge.
+* Without it, a step that ended just short of an edge was followed by one across half the
+* edge (ngspice posts the end of an edge late), and Newton ran away in the quantiser.
+vclkmark clkmark 0 pulse(0 0 {tramp+1n} 2n 2n 498n 1u)
+
 xdut inp inn refp refn ibias clk bs vdd 0 gumsigma
 
-* The time step is held to 10 ns and every node has a 1 Tohm shunt: with 20 ns steps the
-* transient stopped at clock edges with 'timestep too small' in about one run of three.
-.options method=trap reltol=1e-4 rshunt=1e12
+.options method=trap reltol=1e-4

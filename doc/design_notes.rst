@@ -47,18 +47,34 @@ scale. The Gm2 body effect (bulk at VSS) was taken into the degeneration resisto
 Loop transient stopped with 'timestep too small'
 ------------------------------------------------
 
-With a 20 ns maximum time step the loop transient stopped at a clock edge with a timestep of
-2.5e-20 s, at a different edge for each corner, input and set of options (6 us to 247 us).
-A larger transient iteration limit did not move the stop. KLU, a looser pivot tolerance,
-a shifted clock phase and 1 ohm in place of the MIM capacitors' series resistance each
-cleared the stop that they were tried on, only for the next run to stop elsewhere. We
-then counted stops over eight 105 us runs at typical with different DC inputs: three of
-eight stopped with 20 ns steps and trapezoidal integration, none with 10 ns steps and
-either trapezoidal or gear integration. The loop decks now hold the step to 10 ns and put
-a 1 Tohm shunt on every node. The cause inside ngspice was not found, so a stop can still
-occur after a change to any block; it shows as a failed loop run, never as a figure.
-Trapezoidal integration runs a 256 us transient in about 480 s of CPU time at typical,
-against about 590 s with gear.
+The first cut held the loop's time step to 10 ns and put a 1 Tohm shunt on every node, because
+with 20 ns steps about one run in three stopped at a clock edge. Even so, the +32 mV
+transient at ff, -40 C, 3.0 V, vcm 1.9 V and wcs passives stopped at 33 us at the start of a
+rising clock edge, with "trouble with node ibias".
+
+The pulse source posts the end of an edge only after a step has been accepted inside it. When
+the step meant to land on the edge's start ended a rounding error short, the next step was a
+tenth of the step cap (1 ns with the 10 ns cap) in place of a tenth of the 2 ns edge, so it
+crossed half the edge. The clock buffer, StrongARM latch and SR latch all switch inside that
+step. With the iterates logged, Newton put 9 V on the internal clock, then kilovolts on the SR
+latch and finally NaN on most unknowns, and ngspice retried every shorter step from that last
+iterate, so no step size recovered. The node named in the message is only the first one in
+netlist order, and moving the bridge lines ahead of it named ``inp`` at the same time.
+
+- Gear integration, KLU and the shunt left the rate unchanged: 3 to 5 stops in 8 runs of
+  105 us at that crossing for each, and 10 or 20 ns clock edges stopped at every run.
+- A zero-amplitude copy of the clock 1 ns late (``vclkmark`` in ``bench/modulator.inc``)
+  now keeps a breakpoint inside every edge, so the first step into an edge is at most 0.1 ns.
+  In the same 8 runs it gave no stop with 10 ns and with 20 ns step caps.
+- The step cap is back at 20 ns and the shunt is gone. One 256.5 us transient of the run
+  deck at typical takes 423 s of CPU time on the extracted core, against 505 s for the old
+  deck in the same conditions.
+
+Count with the fix, extracted core, one run of each input: typical, slow_cold and fast_hot
+(``signoff sim ... loop``), ff at -40 C and 3.0 V with vcm 1.9 V and bcs passives
+(``--at``), and the same crossing with wcs passives (deck edited by hand). That is 10 loop
+transients with no stop, together with 16 short runs at the crossing. The old deck stopped at
+33 us on the wcs crossing in the same set.
 
 Noise breakdown written as one table
 ------------------------------------
@@ -107,3 +123,26 @@ LVS matched at its first complete run and extraction gave no trouble.
 
 Note that the markers of signoff's DRC are given in its own copy of the layout, which sits
 1.0 um higher than build/layout/core.gds.
+
+Crossed corners
+---------------
+
+Each short bench was run once, on the extracted core, at crossings that the locked corners do
+not visit: ss at -40 C with vcm 1.9 V and with 3.6 V, ff at 85 C and 3.0 V, ff at -40 C with
+3.6 V and 3.0 V, ss with bcs passives and ff with wcs passives (decks edited by hand, at -40,
+27 and 85 C), tt at 3.0 V with vcm 1.9 V, and ff at 3.6 V with vcm 1.4 V. No block stopped and
+no row was missed. The least margins were:
+
+- int1 DC gain 75.9 dB (ss, bcs passives, 85 C), phase margin 89.3 deg, common-mode margin
+  64.9 deg (ff, wcs passives, -40 C) against 66 dB, 55 deg and 45 deg;
+- int2 common-mode margin 79.3 deg (ff, 85 C, 3.0 V);
+- noise 64.6 nV/rtHz (ss, 3.0 V, vcm 1.9 V, 85 C) against 80;
+- gm_match at most 6e-8 % without mismatch, and the quantiser with no polarity error and no
+  early change.
+
+The loop was run at the crossing where it had stopped (see above). The common-mode margin of
+the first integrator is 65 to 73 deg on the extracted core at -40 C, against 85 to 88 deg on
+the schematic, because the larger pair drains and the wiring load the summing nodes. The
+quantiser bench took its decision delay when the first latch node passed mid-rail, which
+hardly depends on the input. It now takes it when the two latch nodes are half the supply
+apart (0.63 ns at 1 mV and 0.37 ns at 500 mV, typical).

@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the
 plan. Each finding below is a case that they worked through step by step. Findings R1 to R7
-came from the first reading, S1 and S2 from a second reading of the same plan. No limit was
-eased to resolve any of them.
+came from the first reading, S1 and S2 from a second reading of the same plan, and T1 and T2
+from a reading of the first cut on transistors, which also ran the loop and the short benches
+at crossings of process, passives, supply, temperature and vcm. No limit was eased to resolve
+any of them.
 
-One change to the plan came later: the summing-node CMFB trims the pair tails rather than
-the summing-node PMOS sources (see the design notes). It has not had a review of its own yet.
+The summing-node CMFB trims the pair tails rather than the summing-node PMOS sources (see the
+design notes). The reading of the first cut worked that change through balance, stability,
+start-up and overload and found it sound.
 
 .. list-table::
    :header-rows: 1
@@ -81,10 +84,12 @@ the summing-node PMOS sources (see the design notes). It has not had a review of
        which simulates the core schematic until the core has a layout. Wiring on the
        summing nodes could then cost margin that no row sees.
      - serious
-     - Not built yet. Once the core is drawn it gets its layout key in
-       ``signoff/gumsigma.toml``, so gm_match, gm_match_mc, int1_loop and noise load the
-       core extracted from the current layout and fail when that layout is missing.
-     - listed in ``signoff/pending`` until the drawn core exists
+     - The core is drawn by ``layout/core.py`` and has its layout key in
+       ``signoff/gumsigma.toml``, so loop, gm_match, int1_loop and noise simulate its
+       C-only extraction and fail when the layout is missing. ``.ci/run`` builds the layout
+       from source first.
+     - ``signoff/core.toml`` (DRC, LVS, extraction, core_match); rows gm_match,
+       gm_match_mc, int1_gain, int1_pm, int1_cm_pm and noise on the extracted core
    * - S2
      - A servo at the replica gates holds them at AC ground at 1 kHz and so shorts the
        reconstruction filter's noise (35 nV/rtHz) in the noise bench.
@@ -96,3 +101,33 @@ the summing-node PMOS sources (see the design notes). It has not had a review of
      - ``bench/noise.sp``; its post script reports the filter's share and fails when the
        filter resistors are missing from the noise breakdown; the project's row
        noise_filter holds that share to at least 10 nV/rtHz
+
+   * - T1
+     - The loop deck, run at ff, -40 C, 3.0 V, res and cap wcs and vcm 1.9 V, stopped at
+       33 us on a rising clock edge with 'timestep too small', behind a 10 ns step cap and a
+       1 Tohm shunt on every node.
+     - serious
+     - The stop came from a step of a tenth of the step cap that crossed half a clock edge
+       while the quantiser switched, after ngspice had missed the edge's start by a rounding
+       error (see the design notes). A zero-amplitude copy of the clock 1 ns late keeps a
+       breakpoint inside every edge. The step cap is 20 ns again and the shunt is gone. No
+       stop in 10 loop transients on the extracted core (three locked corners and the
+       crossing with bcs and wcs passives, both inputs) and in 16 short runs at the crossing.
+     - rows loop_gain, loop_headroom and loop_startup at every corner; the project's rows
+       loop_gain_fast_cold and loop_headroom_fast_cold at ff, -40 C, 3.0 V and vcm 1.9 V;
+       the wcs passives of that crossing only by hand (``signoff/pending``)
+   * - T2
+     - gm_match held all four drains at VCMS, so the summing-node CMFB was idle and the
+       tails ran at the mirror ratio, while the pairs' Vov falls to about 0.27 V at ff and
+       -40 C, a crossing that no locked corner visits.
+     - moderate
+     - The bench crosses the drains onto SUMP and SUMN as the top level does, holds
+       SUMP - SUMN at zero with a differential servo and lets the core's CMFB set the
+       tails. The tails then run at 26.5 to 28.2 uA, within 0.1 uA of the loop's, where the
+       old bench had differed by up to 0.7 uA. On the extracted core with the first-cut
+       pairs (60u/17u) the worst of the 20 seeds at ff and -40 C was 0.0204 %, a miss, so
+       each pair device now has 1824 um2 at the same W/L (80u/22.8u). The worst of the 20
+       is then 0.0140 % there and 0.0133 % at slow_cold.
+     - ``bench/gm_match.sp``; rows gm_match, gm_match_mc and the project's row
+       gm_match_mc_fast_cold (20 seeds at ff and -40 C); core_match in
+       ``signoff/core.toml``
