@@ -74,7 +74,8 @@ Count with the fix, extracted core, one run of each input: typical, slow_cold an
 (``signoff sim ... loop``), ff at -40 C and 3.0 V with vcm 1.9 V and bcs passives
 (``--at``), and the same crossing with wcs passives (deck edited by hand). That is 10 loop
 transients with no stop, together with 16 short runs at the crossing. The old deck stopped at
-33 us on the wcs crossing in the same set.
+33 us on the wcs crossing in the same set. The two runs of ``.ci/run`` on 2026-12-20 added 16
+transients (the three locked corners and the bcs crossing, both inputs, in each) with no stop.
 
 Noise breakdown written as one table
 ------------------------------------
@@ -97,9 +98,11 @@ More Vov at the same current would lower gm, which moves Cint and raises the the
 and it takes tail headroom at slow_cold with vcm 1.4 V. A larger area lowers the offset
 between the pairs at the same Vov and gm, and the pairs' flicker noise with it. Each pair
 device is now 80u/22.8u (1824 um2, the same W/L). On the extracted core the worst of the 20
-is 0.0140 % at fast_hot with -40 C and 0.0133 % at slow_cold, and the noise estimate fell
-from 73.0 to 64.5 nV/rtHz at slow_cold and 85 C. The project row gm_match_mc_fast_cold
-holds the 20 seeds at that crossing.
+was then 0.0140 % at fast_hot with -40 C and 0.0133 % at slow_cold, and the noise estimate
+fell from 73.0 to 64.5 nV/rtHz at slow_cold and 85 C. The project row gm_match_mc_fast_cold
+holds the 20 seeds at that crossing. Moving the output capacitors into one column later
+reordered the extracted netlist and with it the seeds' draws, and the CI run of 2026-12-20
+gave 0.0131 % there and 0.0103 % at typical.
 
 Drawing the core
 ----------------
@@ -146,3 +149,15 @@ the schematic, because the larger pair drains and the wiring load the summing no
 quantiser bench took its decision delay when the first latch node passed mid-rail, which
 hardly depends on the input. It now takes it when the two latch nodes are half the supply
 apart (0.63 ns at 1 mV and 0.37 ns at 500 mV, typical).
+
+Planted circuit fault hidden by the extraction
+----------------------------------------------
+
+The first circuit fault ties the replica pair's tail gate to the cascode bias line in
+``ip/core.spice``, and gm_match caught it. Once the core had its layout key, every bench
+simulated the core extracted from the unchanged layout, so the slip in the schematic no longer
+reached gm_match and the fault check failed in CI. That slip is now judged where it shows,
+by LVS in ``signoff/core.toml``. The circuit fault of ``signoff/gumsigma.toml`` is a slip in a
+block that stays a schematic: int2's two common-mode capacitors typed a decade short
+(5.16u in place of 51.6u), which takes the common-mode margin of int2 to 23.6 to 44.0 deg
+over the corners and temperatures, against at least 45 deg.

@@ -126,8 +126,8 @@ start-up and overload and found it sound.
        tails. The tails then run at 26.5 to 28.2 uA, within 0.1 uA of the loop's, where the
        old bench had differed by up to 0.7 uA. On the extracted core with the first-cut
        pairs (60u/17u) the worst of the 20 seeds at ff and -40 C was 0.0204 %, a miss, so
-       each pair device now has 1824 um2 at the same W/L (80u/22.8u). The worst of the 20
-       is then 0.0140 % there and 0.0133 % at slow_cold.
+       each pair device now has 1824 um2 at the same W/L (80u/22.8u). In the CI run of
+       2026-12-20 the worst of the 20 was 0.0131 % there and 0.0103 % at typical.
      - ``bench/gm_match.sp``; rows gm_match, gm_match_mc and the project's row
        gm_match_mc_fast_cold (20 seeds at ff and -40 C); core_match in
        ``signoff/core.toml``

@@ -11,6 +11,13 @@ and cap_cmim, so its distortion cancels that of the input pair. The filter's pol
 the outer loop, while the inner loop around the second integrator is a first-order modulator
 that keeps them out of the noise shaping.
 
+The core, both pairs and the first-integrator OTA with its CMFBs, is drawn by
+`layout/core.py` in 84,701 um2 (258.2 x 328.0 um). The four pair devices sit as four fingers
+each in a 4 x 4 common-centroid array with a ring of dummies, and every bench that holds the
+core simulates its extraction. The other blocks are schematics.
+
+![core layout](doc/core_layout.png)
+
 ```
               SUMP/SUMN (virtual ground)
  INP/INN --> gm_in -->--+--------> int1 OTA + Cint --X1--> int2 (Gm2, C2) --X2--> quantiser --> BS
@@ -23,54 +30,70 @@ that keeps them out of the noise shaping.
 
 ## Results
 
-Every figure below is from the schematic (first-cut transistors with junction areas and
-estimated wire loads, no extracted layout), taken from one `signoff run
-signoff/gumsigma.toml` in `.ci/run` at the three locked corners (typical: tt, 3.3 V, 27 C;
-slow_cold: ss, 3.0 V, -40 C, passives wcs; fast_hot: ff, 3.6 V, 85 C, passives bcs). The
-worst value over the corners is given with the place where it occurred. Nothing here comes
-from the Python model, which is not built yet.
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone, one `signoff run`
+of each configuration at the three locked corners (typical: tt, 3.3 V, 27 C; slow_cold: ss,
+3.0 V, -40 C, passives wcs; fast_hot: ff, 3.6 V, 85 C, passives bcs), and at the crossing
+that a project row names. The worst value over the corners is given with the place where it
+occurred. "Extracted core" means that the core is simulated from its C-only extraction of
+`layout/core.py` while the other blocks are schematics with junction areas and estimated
+wire loads. signoff labels such rows "met on the schematic" because some blocks of the bench
+are schematics. Nothing here comes from the Python model, which is not built yet.
 
-| Row | Limit | Worst | Where | Bench |
-|---|---|---|---|---|
-| loop_gain_typical | within +-3 % | -0.064 % | typical | `loop` |
-| loop_gain | within +-3 % | 0.112 % | slow_cold | `loop` |
-| loop_headroom | at least 0.4 V | 1.19 V | slow_cold | `loop` |
-| loop_startup | at most 50 cycles | 8 cycles | slow_cold | `loop` |
-| loop_offset (reported) | none | -0.043 mV | slow_cold | `loop` |
-| power | at most 1.3 mW | 0.796 mW | typical | `loop` |
-| gm_match | at most 0.02 % | 2.9e-10 % | fast_hot | `gm_match` |
-| gm_match_mc | at most 0.02 % | 0.0117 % | typical, sample 11 of 20 | `gm_match` |
-| int1_gain | at least 66 dB | 78.0 dB | fast_hot, 85 C | `int1_loop` |
-| int1_pm | at least 55 deg | 89.2 deg | fast_hot, -40 C | `int1_loop` |
-| int1_cm_pm | at least 45 deg | 86.7 deg | typical, -40 C | `int1_loop` |
-| int2_cm_pm | at least 45 deg | 79.1 deg | fast_hot, 85 C | `int2_loop` |
-| noise (estimate from .noise) | at most 80 nV/rtHz | 73.0 nV/rtHz | slow_cold, 85 C | `noise` |
-| noise_filter (project row) | at least 10 nV/rtHz | 27.7 nV/rtHz | fast_hot, 85 C | `noise` |
+| Row | Limit | Worst | Where | From | Bench |
+|---|---|---|---|---|---|
+| loop_gain_typical | within +-3 % | -0.064 % | typical | extracted core | `loop` |
+| loop_gain | within +-3 % | 0.128 % | slow_cold | extracted core | `loop` |
+| loop_headroom | at least 0.4 V | 1.18 V | slow_cold | extracted core | `loop` |
+| loop_startup | at most 50 cycles | 9 cycles | slow_cold | extracted core | `loop` |
+| loop_offset (reported) | none | -0.068 mV | slow_cold | extracted core | `loop` |
+| power | at most 1.3 mW | 0.800 mW | typical | extracted core | `loop` |
+| gm_match | at most 0.02 % | 4.5e-8 % | fast_hot | extracted core | `gm_match` |
+| gm_match_mc | at most 0.02 % | 0.0103 % | typical, sample 11 of 20 | extracted core | `gm_match` |
+| int1_gain | at least 66 dB | 77.8 dB | fast_hot, 85 C | extracted core | `int1_loop` |
+| int1_pm | at least 55 deg | 89.3 deg | fast_hot, -40 C | extracted core | `int1_loop` |
+| int1_cm_pm | at least 45 deg | 70.4 deg | fast_hot, -40 C | extracted core | `int1_loop` |
+| int2_cm_pm | at least 45 deg | 79.1 deg | fast_hot, 85 C | schematic | `int2_loop` |
+| noise (estimate from .noise) | at most 80 nV/rtHz | 64.5 nV/rtHz | slow_cold, 85 C | extracted core | `noise` |
+| noise_filter (project row) | at least 10 nV/rtHz | 27.7 nV/rtHz | fast_hot, 85 C | extracted core | `noise` |
+| loop_gain_fast_cold (project row) | within +-3 % | -0.016 % | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
+| loop_headroom_fast_cold (project row) | at least 0.4 V | 1.32 V | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
+| gm_match_mc_fast_cold (project row) | at most 0.02 % | 0.0131 % | ff, -40 C, sample 11 of 20 | extracted core | `gm_match` |
+| core_match (`signoff/core.toml`) | at most 0.02 % | 4.5e-8 % | fast_hot | extracted core | `gm_match` |
 
-The filter resistors contribute 32 nV/rtHz of the 69.9 nV/rtHz at typical and 85 C, and
-the project's row noise_filter keeps that share in the noise bench. The
-core rows are judged on its schematic until the core is drawn, and `int2_loop` simulates
-`int2_open` from `ip/int2.spice` (int2 with its CMFB loop brought out to two ports) rather
-than the `int2` cell. The model rows, the agreement row and the decimator rows are not built
-yet and stand in `signoff/pending`. The gain error is read from bitstream means of 200
-triangular-weighted bits, so a small gain error can read as exactly zero. It does at
-fast_hot, where the two means come out as the exact fractions 0.64 and -0.6.
+`signoff/core.toml` also passes DRC with no error, LVS (56 devices, 17 ports) and the
+C-only extraction (3570 fF of wiring), and gives the core's area as 84,701 um2. The planted
+faults are caught: `replica_slip` (a schematic slip in the core, by LVS), `square_slip` (a
+layout slip in the pair array, by LVS) and `int2_cm_cap_slip` (int2's common-mode capacitors
+a decade short, by int2_cm_pm). The filter resistors contribute
+32 nV/rtHz of the 61.6 nV/rtHz at typical and 85 C, and the project's row noise_filter keeps
+that share in the noise bench. `int2_loop` simulates `int2_open` from `ip/int2.spice` (int2
+with its CMFB loop brought out to two ports) rather than the `int2` cell. The model rows, the
+agreement row and the decimator rows are not built yet and stand in `signoff/pending`, as
+does the loop at ff, -40 C and 3.0 V with wcs passives, which a row can't reach and which ran
+through by hand (gain error 0.048 %, headroom 1.18 V). The gain error is read from bitstream
+means of 200 triangular-weighted bits, so a small gain error can come out as an exact
+fraction.
+
+Each short bench was also run once at crossings that the locked corners do not visit, and
+none missed a row (see `doc/design_notes.rst`).
 
 ## Using it
 
 Two commands set up everything they need (a Python virtual environment in `.venv` with the
-pinned packages of `requirements.txt`):
+pinned packages of `requirements.txt`, and the core's layout in `build/layout/core.gds`):
 
 | Command | What it does |
 |---|---|
-| `make run` | Runs the whole modulator on transistors at the typical corner with a 32 mV DC input (`VIN=-0.02` and `CORNER=slow_cold` change both), prints its figures and writes `doc/loop_typical.png` with the bitstream and both integrator outputs. About 8 CPU-minutes. |
+| `make run` | Runs the whole modulator, with the extracted core, at the typical corner with a 32 mV DC input (`VIN=-0.02` and `CORNER=slow_cold` change both), prints its figures and writes `doc/loop_typical.png` with the bitstream and both integrator outputs. About 7 CPU-minutes. |
 | `make test` | Runs the tests of the measurement scripts (pytest). |
 
-The tools must be on the machine: ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, and
-`signoff`, the sign-off command that runs the benches at every corner and holds each figure to
-its limit. `make signoff` runs it on `signoff/gumsigma.toml`. Only a last line
+The tools must be on the machine: ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, KLayout
+with its Python module (`PYTHON_EXE`), Magic and Netgen, and `signoff`, the sign-off command
+that checks the layout and runs the benches at every corner, holding each figure to its limit.
+`make signoff` runs it on `signoff/core.toml` and `signoff/gumsigma.toml`. Only a last line
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in
-`signoff/pending`, which CI prints, together with every part not built yet.
+`signoff/pending`, which CI prints, together with every part not built yet. `make layout`
+writes the GDS alone and `make layout-png` also renders `doc/core_layout.png`.
 
 ## Ports
 
@@ -91,26 +114,28 @@ into figures.
 
 | Bench | What it runs | Figures | CPU at typical |
 |---|---|---|---|
-| `loop` | the whole modulator from two supply ramps, +32 mV and -30 mV through 2.5 kohm a side, reference from 2 ohm, 50 settling and 200 measured cycles each | gain_error_pct, offset_mv, headroom_v, settle_cycles, power_mw | 955 s (two transients) |
-| `gm_match` | core, both pairs swept over +-40 mV with their drains held at the summing-node common mode | residual_pct | 0.7 s |
-| `int1_loop` | core with Cint and int2 as load, DC servo from X1/B to the replica gates, loops broken at the OTA output and at the pair drains | dc_gain_db, pm_deg, cm_pm_deg | 5.2 s a temperature |
-| `int2_loop` | int2 with BS held and a DC servo from X2 to its input, CM loop broken at the load gates | cm_pm_deg | 0.5 s a temperature |
-| `noise` | .noise of core, Cint and dac_filter at 85 C, DC servo at REFP/REFN, bridge noiseless | vn_1k_nv, vn_filter_nv | 1.9 s |
-| `run` | the main job: one transient of the whole modulator, no row | mean, input_mv | about 480 s |
-| `quantiser` | the quantiser alone with 1 mV and 0.5 V steps, no row | decision delays, skew, kickback | 23 s |
+| `loop` | the whole modulator from two supply ramps, +32 mV and -30 mV through 2.5 kohm a side, reference from 2 ohm, 50 settling and 200 measured cycles each | gain_error_pct, offset_mv, headroom_v, settle_cycles, power_mw | about 870 s (two transients) |
+| `gm_match` | core, both pairs swept over +-40 mV, drains crossed onto SUMP and SUMN as at the top level, a differential servo holding SUMP - SUMN at zero, tails set by the core's CMFB | residual_pct, tail currents | 5 s |
+| `int1_loop` | core with Cint and int2 as load, DC servo from X1/B to the replica gates, loops broken at the OTA output and at the pair drains | dc_gain_db, pm_deg, cm_pm_deg | 13 s a temperature |
+| `int2_loop` | int2 with BS held and a DC servo from X2 to its input, CM loop broken at the load gates | cm_pm_deg | 1 s a temperature |
+| `noise` | .noise of core, Cint and dac_filter at 85 C, DC servo at REFP/REFN, bridge noiseless | vn_1k_nv, vn_filter_nv | 8 s |
+| `run` | the main job: one transient of the whole modulator, no row | mean, input_mv | 423 s |
+| `quantiser` | the quantiser alone with 1 mV and 0.5 V steps, no row | decision delays, skew, kickback | 15 s |
 
-CPU times are for one ngspice thread, from single runs of each deck at the typical corner.
-The loop transient takes about 8 minutes, at the edge of its 8-minute budget, and the
-small benches stay well under a minute. `.ci/run` prints the elapsed time of each
-configuration: the sign-off of `signoff/gumsigma.toml` took 1131 s on 8 cores, with the three
-loop runs in parallel.
+CPU times are for one ngspice thread at the typical corner with the extracted core, from
+single runs of each bench with signoff's own set-up included. One loop transient takes about
+7 CPU-minutes, within its 8-minute budget. `.ci/run` prints the time of each configuration.
+In the run above the sign-off of `signoff/core.toml` took 15 s and that of
+`signoff/gumsigma.toml` 957 s on 8 cores, with the four loop runs in parallel. The whole of
+`.ci/run` took 1020 s and 65 CPU-minutes, so a 2-core machine needs about 40 minutes.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block, and `gumsigma.spice`, the level above with Cint and estimated wire loads |
+| `ip/` | one SPICE subcircuit a block (`cint.spice` holds Cint with its wire loads for the top level and the benches), and `gumsigma.spice`, the level above with the remaining estimated wire loads |
+| `layout/` | `core.py`, which draws the core, and `render.py`, which renders its picture |
 | `bench/` | the benches (`modulator.inc` is the circuit that `loop` and `run` share); `bench/post/` the measurement scripts |
 | `tests/` | tests of the measurement scripts; `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations (`core.toml` for the drawn core, `gumsigma.toml` for every row), the locked limits and the list of open items |
 | `doc/` | design review, design notes and plots |
