@@ -16,8 +16,6 @@ The core, both pairs and the first-integrator OTA with its CMFBs, is drawn by
 each in a 4 x 4 common-centroid array with a ring of dummies, and every bench that holds the
 core simulates its extraction. The other blocks are schematics.
 
-![core layout](doc/core_layout.png)
-
 ```
               SUMP/SUMN (virtual ground)
  INP/INN --> gm_in -->--+--------> int1 OTA + Cint --X1--> int2 (Gm2, C2) --X2--> quantiser --> BS
@@ -27,6 +25,8 @@ core simulates its extraction. The other blocks are schematics.
     +---- dac_filter: switches to REFP/REFN, two RC sections of rhigh and cap_cmim <---- BS ----+
  IBIAS --> bias --> one reference current into each block, common-mode references VCMS, VCMX
 ```
+
+![core layout](doc/core_layout.png)
 
 ## Results
 
@@ -93,7 +93,9 @@ that checks the layout and runs the benches at every corner, holding each figure
 `make signoff` runs it on `signoff/core.toml` and `signoff/gumsigma.toml`. Only a last line
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in
 `signoff/pending`, which CI prints, together with every part not built yet. `make layout`
-writes the GDS alone and `make layout-png` also renders `doc/core_layout.png`.
+writes the GDS alone and `make layout-png` also renders `doc/core_layout.png`. The committed
+`doc/loop_typical.png` is from one `make run` at typical with +32 mV on the extracted core
+(mean 0.6396, 31.98 mV read back, 0.800 mW).
 
 ## Ports
 
