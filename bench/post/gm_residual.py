@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import numpy as np
 
-from spicedata import DataError, Parser, Table, run
+from spicedata import DataError, about, Parser, Table, run
 
 
 def residual_pct(sweep, current_in, current_fb, span):
@@ -35,10 +35,8 @@ def measure(argv):
         raise DataError("--span must be positive")
 
     table = Table(args.file)
-    try:
+    with about(table.path):
         value = residual_pct(table.scale, table.real("iin"), table.real("ifb"), args.span)
-    except DataError as error:
-        raise DataError(f"{table.path}: {error}") from None
     return [("residual_pct", value)]
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import numpy as np
 
-from spicedata import DataError, Parser, Table, run
+from spicedata import DataError, about, Parser, Table, run
 
 LOOP_COLUMNS = ("vdd", "clk", "bs", "outp", "outn", "x2p", "x2n", "sump", "sumn")
 OUTPUTS = ("outp", "outn", "x2p", "x2n")
@@ -85,10 +85,8 @@ def measure_run(name, ramp_end, settle, cycles):
         "X1": (wave["outp"] + wave["outn"]) / 2,
         "X2": (wave["x2p"] + wave["x2n"]) / 2,
     }
-    try:
+    with about(table.path):
         settled = settle_edge(time, modes, edges)
-    except DataError as error:
-        raise DataError(f"{table.path}: {error}") from None
     return mean, float(headroom), settled
 
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import numpy as np
 
-from spicedata import DataError, Parser, Table, check_operating_point, run
+from spicedata import DataError, about, Parser, Table, check_operating_point, run
 
 
 def phase_margin(frequency, loop):
@@ -35,10 +35,8 @@ def read_response(name, column):
 
 def loop_margin(name):
     table, frequency, _ = read_response(name, "loop")
-    try:
+    with about(table.path):
         return phase_margin(frequency, table.complex("loop"))
-    except DataError as error:
-        raise DataError(f"{table.path}: {error}") from None
 
 
 def measure(argv):

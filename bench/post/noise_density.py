@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import numpy as np
 
-from spicedata import DataError, Parser, Table, check_operating_point, run
+from spicedata import DataError, about, Parser, Table, check_operating_point, run
 
 
 def density_at(frequency, spectrum, at):
@@ -40,13 +40,11 @@ def measure(argv):
     spectrum = table.real("inoise_spectrum")
     if frequency[0] <= 0 or np.any(spectrum <= 0):
         raise DataError(f"{table.path}: frequencies and noise densities must be positive")
-    try:
+    with about(table.path):
         density = density_at(frequency, spectrum, args.at)
         figures = [("vn_1k_nv", 1e9 * density)]
         if args.filter:
             figures.append(("vn_filter_nv", 1e9 * filter_density(table, frequency, args.filter, args.at)))
-    except DataError as error:
-        raise DataError(f"{table.path}: {error}") from None
     return figures
 
 

@@ -1,4 +1,5 @@
 import argparse
+import contextlib
 import math
 import os
 import re
@@ -12,6 +13,15 @@ NODE_VOLTAGE = re.compile(r"v\((.+)\)")
 
 class DataError(Exception):
     pass
+
+
+@contextlib.contextmanager
+def about(path):
+    """Names the file in any DataError raised while its data are measured."""
+    try:
+        yield
+    except DataError as error:
+        raise DataError(f"{path}: {error}") from None
 
 
 class Parser(argparse.ArgumentParser):
