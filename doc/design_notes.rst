@@ -74,7 +74,7 @@ Count with the fix, extracted core, one run of each input: typical, slow_cold an
 (``signoff sim ... loop``), ff at -40 C and 3.0 V with vcm 1.9 V and bcs passives
 (``--at``), and the same crossing with wcs passives (deck edited by hand). That is 10 loop
 transients with no stop, together with 16 short runs at the crossing. The old deck stopped at
-33 us on the wcs crossing in the same set. The two runs of ``.ci/run`` on 2026-12-20 added 16
+33 us on the wcs crossing in the same set. Three runs of ``.ci/run`` on 2026-12-20 added 24
 transients (the three locked corners and the bcs crossing, both inputs, in each) with no stop.
 
 Noise breakdown written as one table

@@ -30,7 +30,8 @@ core simulates its extraction. The other blocks are schematics.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone, one `signoff run`
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (two runs gave the
+same figures), one `signoff run`
 of each configuration at the three locked corners (typical: tt, 3.3 V, 27 C; slow_cold: ss,
 3.0 V, -40 C, passives wcs; fast_hot: ff, 3.6 V, 85 C, passives bcs), and at the crossing
 that a project row names. The worst value over the corners is given with the place where it
@@ -127,9 +128,11 @@ into figures.
 CPU times are for one ngspice thread at the typical corner with the extracted core, from
 single runs of each bench with signoff's own set-up included. One loop transient takes about
 7 CPU-minutes, within its 8-minute budget. `.ci/run` prints the time of each configuration.
-In the run above the sign-off of `signoff/core.toml` took 15 s and that of
-`signoff/gumsigma.toml` 957 s on 8 cores, with the four loop runs in parallel. The whole of
-`.ci/run` took 1020 s and 65 CPU-minutes, so a 2-core machine needs about 40 minutes.
+In the last run on a clean clone the sign-off of `signoff/core.toml` took 19 s and that of
+`signoff/gumsigma.toml` 1162 s on 8 cores, with the four loop runs in parallel, and the whole
+of `.ci/run` took 1236 s and 79 CPU-minutes (an earlier run with the same figures took 1020 s
+and 65 CPU-minutes, as the host's speed varies). A 2-core machine then needs about 40 to 50
+minutes.
 
 ## Files
 
