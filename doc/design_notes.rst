@@ -161,3 +161,57 @@ by LVS in ``signoff/core.toml``. The circuit fault of ``signoff/gumsigma.toml`` 
 block that stays a schematic: int2's two common-mode capacitors typed a decade short
 (5.16u in place of 51.6u), which takes the common-mode margin of int2 to 23.6 to 44.0 deg
 over the corners and temperatures, against at least 45 deg.
+
+Reference source resistance leaves the loop linear
+--------------------------------------------------
+
+The plan took the DAC's mean draw from REFP, VREF*(1-m^2)/(2*R1), as a sag of the reference
+that multiplies the bitstream, and so expected HD3 of 0.16*Rs/R1 and a shift of the +32 mV mean
+of 1.9 uV of input per ohm. One leg of the DAC is always on REFP and the other on REFN, so the
+drive across the legs is VREF*BS minus 2*Rs times the leg current. Each leg simply sees Rs in
+series with R1. The sag of REFP is real but correlates with BS, and the mean of the drive stays
+VREF*m exactly. We ran the +32 mV loop transient at typical on the extracted core (the deck that
+``agree`` writes) with 2 ohm and with 100 ohm reference resistors. Both gave a mean of
+0.6396040, where the plan's shift would have been 37 units of the triangular weight (186 uV).
+The 100 ohm run moved X2 at the decisions by up to 95 mV and swapped seven pairs of adjacent
+bits, so the change did reach the loop. The model puts Rs in series with R1 in each leg, and
+its THD changes by less than 0.5 dB from 2 to 4 ohm (model test). We keep the 2 ohm
+requirement, because every figure was made with it.
+
+Model THD is taken without the input noise
+------------------------------------------
+
+With the .noise fit added to the input, the harmonic lobes of the 2^17-cycle spectrum hold
+noise at about -82 dB of the 40 mV tone at typical, while the loop's distortion alone gives
+-88.1 dB. ``model.thd_db`` therefore comes from a noiseless run of the same input, and the run
+with noise gives snr_db and prints thd_with_noise_db as well. With linear pairs the noiseless
+figure is -90.9 dB at typical, the floor that quantisation leaves in the harmonic lobes, so
+the in-loop distortion itself lies near -91 dB, close to the plan's -96 dB.
+
+A first test of the model used a quarter of the record to save time. The 13th bin is then
+397 Hz and the harmonics reach 3.6 kHz, where the shaped quantisation noise fills them, and
+the matched-replica case read -67 dB. The tests now use the bench's own record and frequency.
+
+Model SNR stretch not reached
+-----------------------------
+
+The model gives 78.3 to 80.6 dB from 10 to 500 Hz at the three corners against the stretch
+row's 84 dB. The .noise fit at typical (27 C) is 1.70e-15 V^2/Hz white with a flicker
+coefficient of 1.37e-12 V^2, so the flicker of the pairs and the summing-node sources carries
+5.4e-12 V^2 of the 6.2e-12 V^2 in the band, against 0.8e-12 V^2 of white noise. 84 dB needs
+about 2.5e-12 V^2 in all, that is flicker power cut by 2.7 (device area up by as much), or the
+chopped front end that the specification leaves for later. The row is a stretch and gates
+nothing, so it is reported and not pursued here.
+
+Decimator flow
+--------------
+
+- The first flow runs gave synthesis a clock period of 0. The platform reads the period only
+  from a line ``set clk_period``, so ``flow/constraint.sdc`` names it so.
+- Mapping for area (``ABC_AREA = 1``) cut the cell area from 28,600 to 22,300 um2 and the
+  flow from about 10 to 6.6 CPU-minutes. The 1 us period leaves hundreds of nanoseconds of
+  setup slack either way.
+- The flow's own DRC deck reports 14 markers on the routed block, every one a global density
+  rule, and 9 remain with the flow's metal fill. Density bounds a whole chip after its fill,
+  so ``flow/run.sh`` runs the same deck with its density rules off and counts every other
+  marker. The larger DRC deck of the platform was not run.

@@ -29,7 +29,7 @@ start-up and overload and found it sound.
      - Crossover raised to 10 kHz (Cint 112.7 pF a side), filter poles at 25 and 100 kHz.
        The two inputs are separate transients, each starting from its own supply ramp.
      - ``bench/loop.sp`` (two ramped runs), rows loop_gain_typical, loop_gain and
-       loop_startup; model_agree once the model exists
+       loop_startup; model_agree, whose model run starts from rest as the loop does
    * - R2
      - Cint is the only feedback around the first OTA, so with no DC path its output rails
        on any microvolt of imbalance whenever the modulator loop is open. A low-frequency
@@ -49,16 +49,22 @@ start-up and overload and found it sound.
        gives HD3 of 0.16*Rs/R1, which reaches -72 dB at 16 ohm and moves the +32 mV mean
        by 1.9 uV per ohm.
      - moderate
-     - The reference pair must come from at most 2 ohm including wiring. The loop bench
-       uses 2 ohm. The model will carry Rs as a parameter.
-     - ``bench/loop.sp``; model_thd and model_agree (not built yet)
+     - The reference pair must come from at most 2 ohm including wiring, and the loop
+       bench uses 2 ohm. Later analysis and a run showed that the premise does not hold:
+       one leg is always on REFP and the other on REFN, so Rs only adds to R1 and the
+       filter stays linear. The +32 mV loop transient at typical gave the same mean with
+       2 ohm and with 100 ohm (design notes). The model carries Rs in series with R1, and
+       the 2 ohm requirement stays because every figure was made with it.
+     - ``bench/loop.sp``; the model test ``test_reference_resistance_stays_linear``; rows
+       model_thd and model_agree
    * - R4
      - The distortion budget took in-loop HD3 as HD3open divided by the loop gain. In this
        loop it is 3*HD3open*f/fc0, and an offset between the pairs makes no in-loop HD2.
      - moderate
      - Budget corrected: about -96 dB at typical and -92 dB at slow_cold with the 10 kHz
        crossover. Loop gain at 100 Hz, not device area, is the lever for the stretch row.
-     - model_thd, model_thd_mc, model_thd_stretch (not built yet)
+     - rows model_thd, model_thd_mc and model_thd_stretch; the design notes give the
+       model's floor in the harmonic lobes
    * - R5
      - With 600 um2 pair devices the worst of 20 mismatch samples failed the 0.02 %
        residual in about 3 % of seed sets.

@@ -10,6 +10,7 @@ POST = ROOT / "bench" / "post"
 CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(POST))
+sys.path.insert(0, str(ROOT))
 
 
 class Result:

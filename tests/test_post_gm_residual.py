@@ -79,3 +79,22 @@ def test_missing_column_fails(tmp_path):
 def test_bad_file_fails(case):
     result = run_script("gm_residual.py", CASES / case)
     assert result.failed()
+
+
+# RESIDUAL PLOT
+def test_plot_takes_the_worst_of_every_run(tmp_path):
+    sweep, current_in, current_fb = quadratic_sweep()
+    (tmp_path / "typical").mkdir()
+    (tmp_path / "typical_sample_1").mkdir()
+    write_sweep(tmp_path / "typical" / "gm_match.dat", sweep, current_in, current_fb)
+    write_sweep(tmp_path / "typical_sample_1" / "gm_match.dat", sweep, current_fb + 2 * (current_in - current_fb), current_fb)
+    (tmp_path / "typical_temp_-40_sample_1").mkdir()
+    write_sweep(tmp_path / "typical_temp_-40_sample_1" / "gm_match.dat", sweep, current_fb + 3 * (current_in - current_fb), current_fb)
+    result = run_script("plot_gm_residual.py", tmp_path, tmp_path / "residual.png")
+    assert result.status == 0, result.stderr
+    assert result.figures["worst_residual_pct"] == pytest.approx(2 * expected_pct(sweep, SPAN), rel=1e-4)
+    assert (tmp_path / "residual.png").stat().st_size > 1000
+
+
+def test_plot_needs_a_run(tmp_path):
+    assert run_script("plot_gm_residual.py", tmp_path, tmp_path / "residual.png").failed()

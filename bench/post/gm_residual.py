@@ -5,6 +5,12 @@ from spicedata import DataError, about, Parser, Table, run
 
 
 def residual_pct(sweep, current_in, current_fb, span):
+    _, error = residual_curve(sweep, current_in, current_fb, span)
+    return float(np.max(np.abs(error)))
+
+
+def residual_curve(sweep, current_in, current_fb, span):
+    """Input against replica current after a linear fit, in per cent of full-scale current."""
     order = np.argsort(sweep)
     sweep, current_in, current_fb = sweep[order], current_in[order], current_fb[order]
 
@@ -23,7 +29,7 @@ def residual_pct(sweep, current_in, current_fb, span):
     difference = current_in[inside] - current_fb[inside]
     slope, intercept = np.polyfit(sweep[inside], difference, 1)
     error = difference - (intercept + slope * sweep[inside])
-    return 100 * np.max(np.abs(error)) / abs(full_scale)
+    return sweep[inside], 100 * error / abs(full_scale)
 
 
 def measure(argv):

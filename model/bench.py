@@ -1,0 +1,60 @@
+import os
+import resource
+import sys
+
+import numpy as np
+
+from model.loop import simulate
+from model.spectrum import snr_db, thd_db
+
+SETTLE = 4096
+RECORD = 2 ** 17
+SIGNAL_BIN = 13  # 99.2 Hz at 1 MHz
+AMPLITUDE = 0.040
+
+
+def sine(parameters, amplitude=AMPLITUDE, signal_bin=SIGNAL_BIN, record=RECORD):
+    frequency = signal_bin * parameters.fs / record
+    return lambda time: amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def figures(parameters, seed=1, amplitude=AMPLITUDE):
+    """THD of the noiseless loop, and SNR and THD with the input-referred noise added."""
+    quiet = simulate(parameters, sine(parameters, amplitude), SETTLE + RECORD, noise=False)
+    noisy = simulate(parameters, sine(parameters, amplitude), SETTLE + RECORD, seed=seed, noise=True)
+    return {
+        "thd_db": thd_db(quiet.bits[SETTLE:], SIGNAL_BIN),
+        "snr_db": snr_db(noisy.bits[SETTLE:], SIGNAL_BIN, parameters.fs),
+        "thd_with_noise_db": thd_db(noisy.bits[SETTLE:], SIGNAL_BIN),
+        "x1_peak_v": float(np.max(np.abs(quiet.x1[SETTLE:]))),
+        "x2_peak_v": float(np.max(np.abs(quiet.x2[SETTLE:]))),
+    }
+
+
+def main():
+    from model import characterise
+
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise characterise.DataError("SIGNOFF_DIR is not set; run through signoff as a command bench")
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        report = {}
+        parameters = characterise.characterise(folder, report)
+        parameters.to_json(os.path.join(folder, "parameters.json"))
+        results = figures(parameters, seed=seed)
+    except (characterise.DataError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in characterise.figures(parameters) + sorted(report.items()):
+        print(f"{name} = {value:.7g}")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_s = {usage:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

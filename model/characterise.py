@@ -1,0 +1,485 @@
+import dataclasses
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = Path(__file__).resolve().parent / "decks"
+sys.path.insert(0, str(ROOT / "bench" / "post"))
+
+from gm_residual import residual_pct  # noqa: E402
+from spicedata import DataError, Table, about, check_operating_point  # noqa: E402
+
+from model.parameters import Parameters  # noqa: E402
+
+# BENCH
+# clock, reference and reference source resistance of the loop bench (bench/modulator.inc)
+BENCH = {"fs": 1e6, "vref": 0.05, "rs": 2.0}
+
+# FIT SETTINGS
+PAIR_SPAN = 60e-3  # V
+PAIR_ORDER = 7
+RESIDUAL_SPAN = 40e-3  # V, as gm_match
+CINT_FREQUENCY = 1e3  # Hz
+C2_FREQUENCY = 100e3  # Hz
+NOISE_BAND = (10.0, 10e3)  # Hz
+OPERATING_POINT_LIMIT_MV = 50
+THRESHOLD_RESOLUTION = 0.2e-3  # V
+SAMPLE_BEFORE_EDGE = 10e-9  # s, X2 is read this long before each rising clock edge
+LADDER_ERROR = 0.01  # largest relative error of the ladder's transfer function
+LADDER_IMPEDANCE_ERROR = 0.05
+NOISE_FIT_ERROR = 0.3
+
+NGSPICE_ERROR = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
+
+
+class SimulationError(DataError):
+    pass
+
+
+# ENVIRONMENT
+@dataclasses.dataclass
+class Setup:
+    header: Path
+    netlist: Path
+    corner: str
+    seed: int
+    vdd: float
+    temp: float
+    vcm: float
+
+    @classmethod
+    def from_environment(cls, environment=None):
+        environment = os.environ if environment is None else environment
+
+        def value(name):
+            text = environment.get(name)
+            if text is None:
+                raise DataError(f"{name} is not set; run through signoff as a command bench")
+            return text
+
+        def number(name):
+            try:
+                result = float(value(name))
+            except ValueError:
+                raise DataError(f"{name} = '{value(name)}' is not a number") from None
+            if not math.isfinite(result):
+                raise DataError(f"{name} is not finite")
+            return result
+
+        def existing(name):
+            path = Path(value(name))
+            if not path.is_file():
+                raise DataError(f"{name} = {path} is not a file")
+            return path
+
+        userinit = Path(value("SPICE_USERINIT_DIR"))
+        if not (userinit / ".spiceinit").is_file():
+            raise DataError(f"SPICE_USERINIT_DIR = {userinit} holds no .spiceinit, so the kit's OSDI models would be missing")
+
+        seed = value("SIGNOFF_SEED").strip()
+        if seed and not seed.isdigit():
+            raise DataError(f"SIGNOFF_SEED = '{seed}' is not a whole number")
+        corner = value("SIGNOFF_CORNER").strip()
+        if not corner:
+            raise DataError("SIGNOFF_CORNER is empty")
+
+        return cls(header=existing("SIGNOFF_HEADER").resolve(), netlist=existing("SIGNOFF_NETLIST").resolve(),
+                   corner=corner, seed=int(seed) if seed else 0, vdd=number("SIGNOFF_VDD"),
+                   temp=number("SIGNOFF_TEMP"), vcm=number("SIGNOFF_VCM"))
+
+
+# SIMULATION
+def render(deck, header, netlist):
+    """The deck template with the signoff header and netlist filled in."""
+    text = (DECKS / deck).read_text()
+    for token, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
+        line = f".include {token}\n"
+        if text.count(line) != 1:
+            raise DataError(f"{DECKS / deck} must include {token} exactly once")
+        text = text.replace(line, f'.include "{path}"\n')
+    return text
+
+
+def simulate(deck, folder, setup, outputs, cpu=None):
+    """Runs one deck in folder with ngspice and checks that it wrote every output."""
+    folder = Path(folder)
+    (folder / deck).write_text(render(deck, setup.header, setup.netlist))
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    log = folder / (Path(deck).stem + ".log")
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        process = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=dict(os.environ),
+                                 stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    except OSError as error:
+        raise SimulationError(f"cannot run ngspice for {deck}: {error.strerror}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if cpu is not None:
+        cpu[Path(deck).stem] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    text = process.stdout + process.stderr
+    log.write_text(text)
+    errors = [line.strip() for line in text.splitlines() if NGSPICE_ERROR.search(line)]
+    if process.returncode != 0:
+        detail = f": {errors[0]}" if errors else ""
+        raise SimulationError(f"{deck}: ngspice exited with status {process.returncode}{detail} (log {log})")
+    if errors:
+        raise SimulationError(f"{deck}: ngspice reported '{errors[0]}' (log {log})")
+    for name in outputs:
+        path = folder / name
+        if not path.is_file() or path.stat().st_size == 0:
+            raise SimulationError(f"{deck} left no output {path} (log {log})")
+
+
+# TRANSCONDUCTORS
+def fit_pair(sweep, current, span=PAIR_SPAN, order=PAIR_ORDER):
+    """Polynomial coefficients of a pair's differential current, lowest order first (A/V^k)."""
+    order_index = np.argsort(sweep)
+    sweep, current = np.asarray(sweep)[order_index], np.asarray(current)[order_index]
+    tolerance = 1e-6 * span
+    if sweep[0] > -span + tolerance or sweep[-1] < span - tolerance:
+        raise DataError(f"the sweep covers {sweep[0]:g} to {sweep[-1]:g} V and does not reach +-{span:g} V")
+    inside = np.abs(sweep) <= span + tolerance
+    if np.count_nonzero(inside) < 2 * (order + 1):
+        raise DataError(f"{np.count_nonzero(inside)} sweep points are too few for a polynomial of order {order}")
+
+    # fitted in v/span, which keeps the normal equations well conditioned
+    scaled = np.polynomial.polynomial.polyfit(sweep[inside] / span, current[inside], order)
+    coefficients = scaled / span ** np.arange(order + 1)
+    if coefficients[1] <= 0:
+        raise DataError(f"the pair's slope at zero is {coefficients[1]:g} A/V, not positive")
+    return [float(value) for value in coefficients]
+
+
+def pairs(folder, setup, cpu=None, report=None):
+    simulate("pairs.sp", folder, setup, ["pair_in.dat", "pair_fb.dat"], cpu)
+    table_in = Table(str(Path(folder) / "pair_in.dat"))
+    table_fb = Table(str(Path(folder) / "pair_fb.dat"))
+    with about(table_in.path):
+        pair_in = fit_pair(table_in.scale, table_in.real("iin"))
+    with about(table_fb.path):
+        pair_fb = fit_pair(table_fb.scale, table_fb.real("ifb"))
+        if table_fb.scale.shape != table_in.scale.shape or not np.allclose(table_fb.scale, table_in.scale):
+            raise DataError("the two pair sweeps are not on the same grid")
+        residual = residual_pct(table_in.scale, table_in.real("iin"), table_fb.real("ifb"), RESIDUAL_SPAN)
+    if report is not None:
+        report["residual_pct"] = residual
+    return pair_in, pair_fb
+
+
+# FIRST INTEGRATOR
+def nearest(frequency, target, name):
+    index = int(np.argmin(np.abs(np.log(frequency / target))))
+    if not 0.5 * target <= frequency[index] <= 2 * target:
+        raise DataError(f"no frequency near {target:g} Hz for {name}")
+    return index
+
+
+def fit_first_integrator(frequency, x1, summing):
+    """OTA gain, summing-node conductance and Cint from X1 and SUM for 1 A drawn differentially.
+
+    Returns (ota_gain, sum_conductance, cint). X1/i = 1/(jwCint + g/A1) plus a small real
+    feed-through of the OTA, and SUM = -X1/A1 at low frequency.
+    """
+    frequency = np.asarray(frequency)
+    low = int(np.argmin(frequency))
+    if frequency[low] > 1.0:
+        raise DataError(f"the lowest frequency is {frequency[low]:g} Hz; 1 Hz or less is needed for the OTA gain")
+    mid = nearest(frequency, CINT_FREQUENCY, "Cint")
+
+    if x1[low].imag >= 0:
+        raise DataError("X1 does not integrate the current drawn from SUMP (wrong sign)")
+    ota_gain = -x1[low].imag / summing[low].imag
+    if not ota_gain > 0:
+        raise DataError(f"the OTA gain d(X1)/d(SUM) is {-ota_gain:g}; the OTA must invert")
+    leak = (1 / x1[low]).real
+
+    cint = -1 / (2 * np.pi * frequency[mid] * x1[mid].imag)
+    if not cint > 0:
+        raise DataError(f"Cint comes out as {cint:g} F")
+    return float(ota_gain), float(leak * ota_gain), float(cint)
+
+
+def first_integrator(folder, setup, cpu=None):
+    simulate("int1.sp", folder, setup, ["int1_op.txt", "int1.dat"], cpu)
+    check_operating_point(str(Path(folder) / "int1_op.txt"), OPERATING_POINT_LIMIT_MV)
+    table = Table(str(Path(folder) / "int1.dat"))
+    with about(table.path):
+        return fit_first_integrator(table.increasing_scale(), table.complex("x1"), table.complex("sum"))
+
+
+# SECOND INTEGRATOR
+def slope(x, y):
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def fit_second_integrator(x1, current_high, current_low, x2, current_x2, frequency, admittance):
+    """Gm2, I_DAC, G2 and C2 from int2's output current into X2 (half the difference of the sides).
+
+    current_high and current_low are swept against X1 with BS high and low and X2 at zero,
+    current_x2 against X2 with X1 at zero, and admittance is that current for 1 V of X2.
+    """
+    gm2 = slope(x1, (current_high + current_low) / 2)
+    idac = float(np.mean(current_low - current_high) / 2)
+    g2 = -slope(x2, current_x2)
+    index = nearest(np.asarray(frequency), C2_FREQUENCY, "C2")
+    c2 = float(-admittance[index].imag / (2 * np.pi * frequency[index]))
+    if not gm2 > 0:
+        raise DataError(f"Gm2 is {gm2:g} S; X2 must rise with X1")
+    if not idac > 0:
+        raise DataError(f"I_DAC is {idac:g} A; BS high must pull X2 down")
+    if not c2 > 0:
+        raise DataError(f"C2 comes out as {c2:g} F")
+    return gm2, idac, g2, c2
+
+
+def second_integrator(folder, setup, cpu=None):
+    names = ["int2_x1_high.dat", "int2_x1_low.dat", "int2_x2.dat", "int2_ac.dat"]
+    simulate("int2.sp", folder, setup, names, cpu)
+    high, low, output, ac = (Table(str(Path(folder) / name)) for name in names)
+    with about(str(Path(folder) / "int2.sp")):
+        if high.scale.shape != low.scale.shape or not np.allclose(high.scale, low.scale):
+            raise DataError("the sweeps with BS high and low are not on the same grid")
+        return fit_second_integrator(high.scale, high.real("i2"), low.real("i2"), output.scale, output.real("i2"),
+                                     ac.increasing_scale(), ac.complex("y2"))
+
+
+# RECONSTRUCTION FILTER
+def ladder(frequency, r1, c1, r2, c2f, gain=1.0):
+    """Input impedance and transfer function to FB of the differential two-section ladder.
+
+    r1 and r2 are per leg, c1 and c2f across the legs.
+    """
+    s = 2j * np.pi * np.asarray(frequency)
+    second = s * c2f / (1 + s * 2 * r2 * c2f)
+    shunt = 1 / (s * c1 + second)
+    impedance = 2 * r1 + shunt
+    transfer = gain * shunt / impedance / (1 + s * 2 * r2 * c2f)
+    return impedance, transfer
+
+
+def fit_ladder(frequency, transfer, current):
+    """R1, C1, R2, C2f and the DC gain from FB and the loop current for 1 V differential at REFP - REFN."""
+    frequency, transfer, current = (np.asarray(values) for values in (frequency, transfer, current))
+    if np.any(current == 0):
+        raise DataError("the filter draws no current at some frequency")
+    impedance = 1 / current
+    low, high = int(np.argmin(frequency)), int(np.argmax(frequency))
+
+    r1 = impedance[high].real / 2
+    total = (1 / impedance[low]).imag / (2 * np.pi * frequency[low])
+    if not (r1 > 0 and total > 0):
+        raise DataError(f"the filter's input shows R1 = {r1:g} ohm and C1 + C2f = {total:g} F")
+    start = np.log([r1, 0.8 * total, 2 * r1, 0.2 * total])
+
+    # The DC gain is fixed from the lowest frequency, where the ladder itself is within 1e-5 of unity.
+    def gain_of(values):
+        return float(np.abs(transfer[low]) / np.abs(ladder(frequency[low], *values)[1]))
+
+    def residuals(logarithms):
+        values = np.exp(logarithms)
+        model_impedance, model_transfer = ladder(frequency, *values, gain_of(values))
+        error_impedance = np.log(model_impedance / impedance)
+        error_transfer = np.log(model_transfer / transfer)
+        return np.concatenate((error_impedance.real, error_impedance.imag, error_transfer.real, error_transfer.imag))
+
+    result = optimize.least_squares(residuals, start, xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    if not result.success:
+        raise DataError(f"the ladder fit did not converge: {result.message}")
+    values = [float(value) for value in np.exp(result.x)]
+    gain = gain_of(values)
+
+    model_impedance, model_transfer = ladder(frequency, *values, gain)
+    transfer_error = float(np.max(np.abs(model_transfer / transfer - 1)))
+    impedance_error = float(np.max(np.abs(model_impedance / impedance - 1)))
+    if transfer_error > LADDER_ERROR or impedance_error > LADDER_IMPEDANCE_ERROR:
+        raise DataError(f"the two-section ladder misses the filter by {100 * transfer_error:.2g} % in transfer "
+                        f"and {100 * impedance_error:.2g} % in input impedance")
+    return (*values, gain)
+
+
+def reconstruction_filter(folder, setup, cpu=None):
+    simulate("dac_filter.sp", folder, setup, ["dac_filter.dat"], cpu)
+    table = Table(str(Path(folder) / "dac_filter.dat"))
+    with about(table.path):
+        return fit_ladder(table.increasing_scale(), table.complex("fb"), table.complex("iref"))
+
+
+# QUANTISER
+def crossings(time, signal, level, rising):
+    """Times at which signal crosses level upwards (rising) or downwards, by linear interpolation."""
+    above = signal > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def measure_quantiser(time, clock, bs, x2, vdd):
+    """Offset and delay of the quantiser from a run of decisions.
+
+    Returns (offset, delay): BS = +1 exactly when X2 + offset > 0 at the rising clock edge,
+    and delay runs from the falling clock edge to BS, both at VDD/2, averaged over rising and
+    falling BS edges.
+    """
+    time, clock, bs, x2 = (np.asarray(values, dtype=float) for values in (time, clock, bs, x2))
+    if np.any(np.diff(time) <= 0):
+        raise DataError("time does not increase")
+    half = vdd / 2
+    rises = crossings(time, clock, half, True)
+    falls = crossings(time, clock, half, False)
+    if len(rises) < 4 or len(falls) < 3:
+        raise DataError(f"{len(rises)} rising and {len(falls)} falling clock edges are too few")
+    period = float(np.median(np.diff(rises)))
+
+    # DECISIONS
+    # each one is read 0.15 periods after the falling edge that follows its rising edge
+    inputs, decisions = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later) == 0 or later[0] + 0.15 * period > time[-1] or rise - SAMPLE_BEFORE_EDGE < time[0]:
+            continue
+        inputs.append(np.interp(rise - SAMPLE_BEFORE_EDGE, time, x2))
+        decisions.append(np.interp(later[0] + 0.15 * period, time, bs) > half)
+    inputs, decisions = np.array(inputs), np.array(decisions)
+    if np.all(decisions) or not np.any(decisions):
+        raise DataError("every decision went the same way, so the threshold is outside the searched range")
+    low, high = np.max(inputs[~decisions]), np.min(inputs[decisions])
+    if abs(high - low) > THRESHOLD_RESOLUTION:
+        raise DataError(f"the decisions leave the threshold between {1e3 * low:.4g} and {1e3 * high:.4g} mV")
+
+    # DELAY
+    # The first falling edge is left out, because BS may still be leaving its start-up state.
+    bs_edges = [(edge, True) for edge in crossings(time, bs, half, True)]
+    bs_edges += [(edge, False) for edge in crossings(time, bs, half, False)]
+    delays = {True: [], False: []}
+    for edge, rising in bs_edges:
+        before = falls[falls < edge]
+        if len(before) == 0:
+            continue
+        if edge - before[-1] > 0.1 * period:
+            raise DataError(f"BS crosses VDD/2 at {edge:.6g} s, not just after a falling clock edge")
+        if before[-1] > falls[0]:
+            delays[rising].append(edge - before[-1])
+    if not delays[True] or not delays[False]:
+        raise DataError("the run needs both a rising and a falling BS edge")
+    delay = (np.mean(delays[True]) + np.mean(delays[False])) / 2
+    return float(-(low + high) / 2), float(delay)
+
+
+def quantiser(folder, setup, cpu=None):
+    simulate("quantiser.sp", folder, setup, ["quantiser.dat"], cpu)
+    table = Table(str(Path(folder) / "quantiser.dat"))
+    with about(table.path):
+        return measure_quantiser(table.scale, table.real("clk"), table.real("bs"), table.real("x2"), setup.vdd)
+
+
+# NOISE
+def fit_noise(frequency, density, band=NOISE_BAND):
+    """White floor (V^2/Hz) and flicker coefficient (V^2) of density^2 = white + flicker/f over band."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if frequency.min() > band[0] * (1 + 1e-6) or frequency.max() < band[1] * (1 - 1e-6):
+        raise DataError(f"the spectrum covers {frequency.min():g} to {frequency.max():g} Hz, not {band[0]:g} to {band[1]:g} Hz")
+    if np.any(density <= 0):
+        raise DataError("the noise density must be positive")
+    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
+    power = density[inside] ** 2
+
+    # relative errors, so that the floor weighs as much as the flicker end
+    matrix = np.column_stack((1 / power, 1 / (frequency[inside] * power)))
+    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones(len(power)), rcond=None)
+    if not (white > 0 and flicker >= 0):
+        raise DataError(f"the fit gives a white floor of {white:g} V2/Hz and a flicker coefficient of {flicker:g} V2")
+    error = float(np.max(np.abs((white + flicker / frequency[inside]) / power - 1)))
+    if error > NOISE_FIT_ERROR:
+        raise DataError(f"white + flicker/f misses the density by {100 * error:.2g} % in power")
+    return float(white), float(flicker)
+
+
+def noise(folder, setup, cpu=None):
+    simulate("noise.sp", folder, setup, ["noise_op.txt", "noise.dat"], cpu)
+    check_operating_point(str(Path(folder) / "noise_op.txt"), OPERATING_POINT_LIMIT_MV)
+    table = Table(str(Path(folder) / "noise.dat"))
+    with about(table.path):
+        return fit_noise(table.increasing_scale(), table.real("inoise_spectrum"))
+
+
+# ALL BLOCKS
+def characterise(folder, report=None):
+    """Parameters of the loop equations from block simulations at signoff's corner and sample.
+
+    report, when given a dict, receives the CPU seconds of each deck and gm_match's residual
+    computed from the pair sweeps.
+    """
+    setup = Setup.from_environment()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = {}
+    details = {}
+
+    pair_in, pair_fb = pairs(folder, setup, cpu, details)
+    ota_gain, sum_conductance, cint = first_integrator(folder, setup, cpu)
+    gm2, idac, g2, c2 = second_integrator(folder, setup, cpu)
+    r1, c1, r2, c2f, filter_gain = reconstruction_filter(folder, setup, cpu)
+    quantiser_offset, quantiser_delay = quantiser(folder, setup, cpu)
+    noise_white, noise_flicker = noise(folder, setup, cpu)
+
+    if report is not None:
+        report.update(details)
+        report.update({f"cpu_{name}_s": seconds for name, seconds in cpu.items()})
+    return Parameters(
+        **BENCH,
+        pair_in=pair_in, pair_fb=pair_fb,
+        ota_gain=ota_gain, sum_conductance=sum_conductance, cint=cint,
+        gm2=gm2, idac=idac, g2=g2, c2=c2,
+        r1=r1, c1=c1, r2=r2, c2f=c2f, filter_gain=filter_gain,
+        quantiser_offset=quantiser_offset, quantiser_delay=quantiser_delay,
+        noise_white=noise_white, noise_flicker=noise_flicker,
+        corner=setup.corner, seed=setup.seed)
+
+
+def figures(parameters):
+    """Every numeric parameter as (name, value), polynomials as name_0 .. name_k."""
+    result = []
+    for field in dataclasses.fields(parameters):
+        value = getattr(parameters, field.name)
+        if isinstance(value, str):
+            continue
+        if isinstance(value, list):
+            result += [(f"{field.name}_{order}", coefficient) for order, coefficient in enumerate(value)]
+        else:
+            result.append((field.name, value))
+    return result
+
+
+def main():
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise DataError("SIGNOFF_DIR is not set; run through signoff as a command bench")
+        report = {}
+        parameters = characterise(folder, report)
+        lines = figures(parameters) + sorted(report.items())
+        for name, value in lines:
+            if not math.isfinite(value):
+                raise DataError(f"{name} is not finite")
+    except DataError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        sys.exit(1)
+    for name, value in lines:
+        print(f"{name} = {value:.7g}")
+
+
+if __name__ == "__main__":
+    main()

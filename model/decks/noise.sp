@@ -1,0 +1,54 @@
+gumsigma characterisation: input-referred noise of both transconductors with the reconstruction filter
+
+.include SIGNOFF_HEADER
+.include SIGNOFF_NETLIST
+
+.param gain_b=12.5
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+ibias ibias 0 10u
+xbias ibias ibc ibi ibq vcms vcmx vdd 0 bias
+vibi ibi vdd 0
+vibq ibq vdd 0
+
+* BRIDGE
+* noiseless, so that the density excludes the bridge
+vcm bcm 0 {vcm}
+vin vin 0 dc 0 ac 1
+ebp bridgep bcm vin 0 0.5
+ebn bridgen bcm vin 0 -0.5
+rbp bridgep inp 2.5k noisy=0
+rbn bridgen inn 2.5k noisy=0
+
+* DC SERVO AT THE REFERENCE
+* X1/B sets REFP - REFN through a 0.16 Hz noiseless RC ahead of the filter, as in the noise bench
+eservo servo 0 x1p x1n {1/gain_b}
+rservo servo servof 1g noisy=0
+cservo servof 0 1u
+erefp refsp bcm servof 0 0.5
+erefn refsn bcm servof 0 -0.5
+rrefp refsp refp 2
+rrefn refsn refn 2
+
+* CORE, CINT AND FILTER
+* BS held high
+xdut inp inn fbp fbn sump sumn sumn sump sump sumn x1p x1n ibc vcms vcmx vdd 0 core
+xcint sump sumn x1p x1n 0 cint
+xdac refp refn vdd 0 fbp fbn vdd 0 dac_filter
+
+* KLU breaks .noise
+.options sparse
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let x1_mv = 1000*(v(x1p)-v(x1n))
+echo "x1_mv = $&x1_mv" > noise_op.txt
+noise v(x1p,x1n) vin dec 10 10 10k 1
+setplot noise1
+wrdata noise.dat inoise_spectrum
+.endc
+
+.end

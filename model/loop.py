@@ -1,0 +1,160 @@
+import dataclasses
+
+import numpy as np
+from scipy.linalg import expm
+
+POINTS = 8  # filter solution points in each half of a cycle, so 16 a cycle
+
+
+@dataclasses.dataclass
+class Run:
+    bits: np.ndarray            # decision of each rising clock edge, +-1
+    x1: np.ndarray              # X1 at each decision, V
+    x2: np.ndarray              # X2 at each decision, V
+    feedback: np.ndarray        # FBP - FBN at each decision, V
+
+
+# TRANSCONDUCTORS
+def transconductor(coefficients, v):
+    """Differential drain current of a pair, i(v) = sum c_k v^k."""
+    return np.polynomial.polynomial.polyval(v, coefficients)
+
+
+# INPUT-REFERRED NOISE
+def input_noise(parameters, cycles, seed):
+    """A seeded sequence, one value a clock cycle, whose one-sided density is white + flicker/f."""
+    if parameters.noise_white == 0 and parameters.noise_flicker == 0:
+        return np.zeros(cycles)
+    generator = np.random.default_rng(seed)
+    white = generator.normal(0.0, np.sqrt(parameters.fs / 2), cycles)  # 1 V^2/Hz one-sided
+    frequency = np.fft.rfftfreq(cycles, 1 / parameters.fs)
+    shape = np.zeros_like(frequency)
+    shape[1:] = np.sqrt(parameters.noise_white + parameters.noise_flicker / frequency[1:])
+    return np.fft.irfft(np.fft.rfft(white) * shape, cycles)
+
+
+# RECONSTRUCTION FILTER
+def filter_matrices(parameters):
+    """State equations of the ladder in differential voltages across C1 and C2f.
+
+    One leg is always on REFP and the other on REFN, so each leg sees its reference's
+    source resistance in series with R1, and the drive is VREF*BS.
+    """
+    p = parameters
+    r1 = 2 * (p.r1 + p.rs)
+    r2 = 2 * p.r2
+    a = np.array([[-(1 / r1 + 1 / r2) / p.c1, 1 / (r2 * p.c1)],
+                  [1 / (r2 * p.c2f), -1 / (r2 * p.c2f)]])
+    b = np.array([1 / (r1 * p.c1), 0.0])
+    return a, b
+
+
+# FIRST AND SECOND INTEGRATORS
+def integrator_matrices(parameters):
+    """X1 and X2 with the first integrator's leak G_sum/A1 and the second's output conductance.
+
+    Inputs are the first integrator's net current and the second integrator's DAC current.
+    """
+    p = parameters
+    leak = p.sum_conductance / p.ota_gain
+    a = np.array([[-leak / p.cint, 0.0],
+                  [p.gm2 / p.c2, -p.g2 / p.c2]])
+    b = np.array([[1 / p.cint, 0.0],
+                  [0.0, -1 / p.c2]])
+    return a, b
+
+
+def discretise(a, b, step):
+    """Exact solution over a step with the input held: x+ = phi x + gamma u."""
+    states, inputs = b.shape if b.ndim == 2 else (b.shape[0], 1)
+    block = np.zeros((states + inputs, states + inputs))
+    block[:states, :states] = a
+    block[:states, states:] = b.reshape(states, inputs)
+    exponential = expm(block * step)
+    return exponential[:states, :states], exponential[:states, states:]
+
+
+# QUANTISER
+def quantiser(parameters, x2):
+    return 1 if x2 + parameters.quantiser_offset > 0 else -1
+
+
+# LOOP
+def simulate(parameters, vin, cycles, seed=1, noise=True, start_bit=1):
+    """The modulator from rest at the first rising clock edge, for the given number of cycles."""
+    p = parameters
+    period = 1 / p.fs
+    early = period / 2 + p.quantiser_delay  # BS moves this long after the rising edge
+    if not 0 < early < period:
+        raise ValueError(f"quantiser delay {p.quantiser_delay:g} s does not fit in half a clock period")
+
+    # TIME GRID
+    # each cycle holds the old bit until the BS edge and the new one after it
+    steps = np.concatenate((np.full(POINTS, early / POINTS), np.full(POINTS, (period - early) / POINTS)))
+    offsets = np.concatenate(([0.0], np.cumsum(steps)))
+    times = np.arange(cycles)[:, None] * period + offsets[None, :]
+
+    # INPUT PAIR, OPEN LOOP
+    # its current depends on the input alone, so it is evaluated for the whole run at once
+    level = vin(times) if callable(vin) else np.full_like(times, float(vin))
+    if noise:
+        level = level + input_noise(p, cycles, seed)[:, None]
+    current_in = transconductor(p.pair_in, level)
+    current_in = (0.5 * (current_in[:, :-1] + current_in[:, 1:])).tolist()
+
+    # STEP MATRICES
+    filter_a, filter_b = filter_matrices(p)
+    integrator_a, integrator_b = integrator_matrices(p)
+    filter_steps = [discretise(filter_a, filter_b, step) for step in (steps[0], steps[-1])]
+    integrator_steps = [discretise(integrator_a, integrator_b, step) for step in (steps[0], steps[-1])]
+    (fa11, fa12), (fa21, fa22) = filter_steps[0][0].tolist()
+    (fb11, fb12), (fb21, fb22) = filter_steps[1][0].tolist()
+    fau1, fau2 = (filter_steps[0][1][:, 0] * p.vref).tolist()
+    fbu1, fbu2 = (filter_steps[1][1][:, 0] * p.vref).tolist()
+    integrator_lists = [(phi.tolist(), gamma.tolist()) for phi, gamma in integrator_steps]
+    coefficients = [float(c) for c in p.pair_fb][::-1]
+    gain = p.filter_gain
+    idac = p.idac
+
+    def replica(v):
+        current = 0.0
+        for c in coefficients:
+            current = current * v + c
+        return current
+
+    bits = np.empty(cycles, dtype=np.int8)
+    x1_trace = np.empty(cycles)
+    x2_trace = np.empty(cycles)
+    feedback_trace = np.empty(cycles)
+
+    v1 = v2 = 0.0
+    x1 = x2 = 0.0
+    bit = start_bit
+    i_fb = replica(gain * v2)
+    for n in range(cycles):
+        # DECISION AT THE RISING EDGE
+        decision = quantiser(p, x2)
+        bits[n] = decision
+        x1_trace[n] = x1
+        x2_trace[n] = x2
+        feedback_trace[n] = gain * v2
+        currents = current_in[n]
+
+        for half in (0, 1):
+            if half == 0:
+                p11, p12, p21, p22, u1, u2 = fa11, fa12, fa21, fa22, fau1 * bit, fau2 * bit
+            else:
+                bit = decision
+                p11, p12, p21, p22, u1, u2 = fb11, fb12, fb21, fb22, fbu1 * bit, fbu2 * bit
+            ((q11, q12), (q21, q22)), ((g11, g12), (g21, g22)) = integrator_lists[half]
+            dac = idac * bit
+            for k in range(half * POINTS, (half + 1) * POINTS):
+                # filter exactly, replica at both ends of the step
+                v1, v2 = p11 * v1 + p12 * v2 + u1, p21 * v1 + p22 * v2 + u2
+                i_next = replica(gain * v2)
+                net = currents[k] - 0.5 * (i_fb + i_next)
+                i_fb = i_next
+                x1, x2 = (q11 * x1 + q12 * x2 + g11 * net + g12 * dac,
+                          q21 * x1 + q22 * x2 + g21 * net + g22 * dac)
+
+    return Run(bits=bits, x1=x1_trace, x2=x2_trace, feedback=feedback_trace)

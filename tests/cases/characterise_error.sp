@@ -1,0 +1,16 @@
+characterisation test: a divider that asks for a vector it lacks
+
+.include SIGNOFF_HEADER
+.include SIGNOFF_NETLIST
+
+vdd vdd 0 {vdd}
+xdivider vdd middle 0 divider
+
+.control
+set wr_singlescale
+set wr_vecnames
+dc vdd 0 3 1
+wrdata divider.dat v(nowhere)
+.endc
+
+.end

@@ -1,0 +1,2 @@
+* header of a characterisation test
+.param vdd=3.3

@@ -16,6 +16,12 @@ The core, both pairs and the first-integrator OTA with its CMFBs, is drawn by
 each in a 4 x 4 common-centroid array with a ring of dummies, and every bench that holds the
 core simulates its extraction. The other blocks are schematics.
 
+A Python model of the loop equations (`model/`) takes its parameters from block simulations at
+each corner and gives the THD and SNR that a transient on transistors can't reach. A sinc3
+decimator (`rtl/sinc3.sv`, decimation 250, 25-bit words at 4 kS/s) goes with the modulator as
+RTL for the 1.2 V core domain, through the OpenROAD flow for ihp-sg13g2. The datasheet is
+`doc/datasheet.rst`.
+
 ```
               SUMP/SUMN (virtual ground)
  INP/INN --> gm_in -->--+--------> int1 OTA + Cint --X1--> int2 (Gm2, C2) --X2--> quantiser --> BS
@@ -30,15 +36,16 @@ core simulates its extraction. The other blocks are schematics.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone (two runs gave the
-same figures), one `signoff run`
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone, one `signoff run`
 of each configuration at the three locked corners (typical: tt, 3.3 V, 27 C; slow_cold: ss,
 3.0 V, -40 C, passives wcs; fast_hot: ff, 3.6 V, 85 C, passives bcs), and at the crossing
 that a project row names. The worst value over the corners is given with the place where it
 occurred. "Extracted core" means that the core is simulated from its C-only extraction of
 `layout/core.py` while the other blocks are schematics with junction areas and estimated
 wire loads. signoff labels such rows "met on the schematic" because some blocks of the bench
-are schematics. Nothing here comes from the Python model, which is not built yet.
+are schematics. "Model" figures come from the Python model, whose parameters come from block
+simulations at the same corner and sample. `doc/datasheet.rst` gives every row with its
+least, typical and greatest value.
 
 | Row | Limit | Worst | Where | From | Bench |
 |---|---|---|---|---|---|
@@ -55,6 +62,16 @@ are schematics. Nothing here comes from the Python model, which is not built yet
 | int1_cm_pm | at least 45 deg | 70.4 deg | fast_hot, -40 C | extracted core | `int1_loop` |
 | int2_cm_pm | at least 45 deg | 79.1 deg | fast_hot, 85 C | schematic | `int2_loop` |
 | noise (estimate from .noise) | at most 80 nV/rtHz | 64.5 nV/rtHz | slow_cold, 85 C | extracted core | `noise` |
+| model_thd | at most -72 dB | -84.9 dB | slow_cold | model | `model` |
+| model_thd_mc | at most -72 dB | -85.9 dB | typical, sample 10 of 20 | model | `model` |
+| model_thd_stretch (stretch) | at most -84 dB | -84.9 dB | slow_cold | model | `model` |
+| model_snr_stretch (stretch) | at least 84 dB | 78.3 dB, missed | fast_hot | model | `model` |
+| model_agree | at most 0.5 % | 0.149 % | slow_cold | model and extracted core | `agree` |
+| logic_bench | 0 failed checks | 0 of 2000 words | RTL | RTL | `logic_bench` |
+| logic_reset | 0 unknown outputs | 0 | RTL | RTL | `logic_reset` |
+| logic_violations | 0 | 0 | routed block | OpenROAD flow | `logic_flow` |
+| logic_slack_slow | at least 0 ns | 0.449 ns (hold) | slow, 5 % derate | routed block | `logic_flow` |
+| logic_slack_fast | at least 0 ns | 0.188 ns (hold) | fast, 5 % derate | routed block | `logic_flow` |
 | noise_filter (project row) | at least 10 nV/rtHz | 27.7 nV/rtHz | fast_hot, 85 C | extracted core | `noise` |
 | loop_gain_fast_cold (project row) | within +-3 % | -0.016 % | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
 | loop_headroom_fast_cold (project row) | at least 0.4 V | 1.32 V | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
@@ -64,16 +81,20 @@ are schematics. Nothing here comes from the Python model, which is not built yet
 `signoff/core.toml` also passes DRC with no error, LVS (56 devices, 17 ports) and the
 C-only extraction (3570 fF of wiring), and gives the core's area as 84,701 um2. The planted
 faults are caught: `replica_slip` (a schematic slip in the core, by LVS), `square_slip` (a
-layout slip in the pair array, by LVS) and `int2_cm_cap_slip` (int2's common-mode capacitors
-a decade short, by int2_cm_pm). The filter resistors contribute
-32 nV/rtHz of the 61.6 nV/rtHz at typical and 85 C, and the project's row noise_filter keeps
-that share in the noise bench. `int2_loop` simulates `int2_open` from `ip/int2.spice` (int2
-with its CMFB loop brought out to two ports) rather than the `int2` cell. The model rows, the
-agreement row and the decimator rows are not built yet and stand in `signoff/pending`, as
-does the loop at ff, -40 C and 3.0 V with wcs passives, which a row can't reach and which ran
-through by hand (gain error 0.048 %, headroom 1.18 V). The gain error is read from bitstream
-means of 200 triangular-weighted bits, so a small gain error can come out as an exact
-fraction.
+layout slip in the pair array, by LVS), `int2_cm_cap_slip` (int2's common-mode capacitors
+a decade short, by int2_cm_pm), `cint_unit_slip` (Cint typed with 3 units in place of 34, by
+model_thd) and `comb_delay_slip` (a comb stage of the decimator against the wrong delayed word,
+by logic_bench). The filter resistors contribute 32 nV/rtHz of the 61.6 nV/rtHz at typical
+and 85 C, and the project's row noise_filter keeps that share in the noise bench.
+`int2_loop` simulates `int2_open` from `ip/int2.spice` (int2 with its CMFB loop brought out to
+two ports) rather than the `int2` cell. The gain error is read from bitstream means of 200
+triangular-weighted bits, so a small gain error can come out as an exact fraction.
+
+Open: the model's SNR stretch row is missed at every corner (78.3 to 80.6 dB against 84 dB),
+because the flicker noise of the pairs and the summing-node sources dominates 10 to 500 Hz. A
+stretch row gates nothing, so it is reported here and in the datasheet. The loop at ff, -40 C
+and 3.0 V with wcs passives, which a row can't reach, ran through by hand (gain error 0.048 %,
+headroom 1.18 V) and stands in `signoff/pending`.
 
 Each short bench was also run once at crossings that the locked corners do not visit, and
 none missed a row (see `doc/design_notes.rst`).
@@ -86,17 +107,29 @@ pinned packages of `requirements.txt`, and the core's layout in `build/layout/co
 | Command | What it does |
 |---|---|
 | `make run` | Runs the whole modulator, with the extracted core, at the typical corner with a 32 mV DC input (`VIN=-0.02` and `CORNER=slow_cold` change both), prints its figures and writes `doc/loop_typical.png` with the bitstream and both integrator outputs. About 7 CPU-minutes. |
-| `make test` | Runs the tests of the measurement scripts (pytest). |
+| `make test` | Runs the tests of the measurement scripts, the model and the decimator's reference (pytest). |
 
 The tools must be on the machine: ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, KLayout
-with its Python module (`PYTHON_EXE`), Magic and Netgen, and `signoff`, the sign-off command
-that checks the layout and runs the benches at every corner, holding each figure to its limit.
+with its Python module (`PYTHON_EXE`), Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts in `FLOW_HOME`, and `signoff`, the sign-off command that checks the
+layout and runs the benches at every corner, holding each figure to its limit.
 `make signoff` runs it on `signoff/core.toml` and `signoff/gumsigma.toml`. Only a last line
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every miss is listed in
-`signoff/pending`, which CI prints, together with every part not built yet. `make layout`
-writes the GDS alone and `make layout-png` also renders `doc/core_layout.png`. The committed
-`doc/loop_typical.png` is from one `make run` at typical with +32 mV on the extracted core
-(mean 0.6396, 31.98 mV read back, 0.800 mW).
+`signoff/pending`, which CI prints, together with every part not built yet.
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make model CORNER=typical` | Runs the model's block simulations at the corner, then the model, and writes `doc/model_spectrum_CORNER.png` and `doc/model_thd_CORNER.png` (about 80 CPU-seconds). |
+| `make logic` | Runs the decimator's self-checking bench and its reset test in Icarus (build/logic). |
+| `make flow` | Takes the decimator through the OpenROAD flow for ihp-sg13g2 and reads its slack and violations (build/flow, about 7 CPU-minutes). |
+| `make gm-residual` | Sweeps the extracted pairs at typical with the 20 mismatch samples and writes `doc/gm_residual.png`. |
+| `make layout`, `make layout-png` | Write the core's GDS, and also render `doc/core_layout.png`. |
+
+The committed `doc/loop_typical.png` is from one `make run` at typical with +32 mV on the
+extracted core (mean 0.6396, 31.98 mV read back, 0.800 mW), and the model plots from
+`make model CORNER=typical`.
 
 ## Ports
 
@@ -124,6 +157,11 @@ into figures.
 | `noise` | .noise of core, Cint and dac_filter at 85 C, DC servo at REFP/REFN, bridge noiseless | vn_1k_nv, vn_filter_nv | 8 s |
 | `run` | the main job: one transient of the whole modulator, no row | mean, input_mv | 423 s |
 | `quantiser` | the quantiser alone with 1 mV and 0.5 V steps, no row | decision delays, skew, kickback | 15 s |
+| `model` | command: six block simulations at the corner and sample (`model/decks/`), then the Python model for 4096 + 2^17 cycles with and without input noise | thd_db, snr_db, the parameters | 32 s |
+| `agree` | command: the loop deck at +32 mV through signoff's netlists, and the model from rest with the same window | mean_error_pct | about 600 s |
+| `logic_bench` | command: a model bitstream (0.5 s of sine, DC and ramps) through `rtl/sinc3.sv` in Icarus, every word against the model's own sinc3 | failures | 20 s |
+| `logic_reset` | command: reset at start and mid-run in Icarus, every output bit checked for X and Z | unknown_outputs | 1.4 s |
+| `logic_flow` | command: `flow/run.sh`, the decimator through the OpenROAD flow, then KLayout DRC and OpenSTA at the slow and fast corners with a 5 % derate | violations, slack_slow_ns, slack_fast_ns | about 400 s |
 
 CPU times are for one ngspice thread at the typical corner with the extracted core, from
 single runs of each bench with signoff's own set-up included. One loop transient takes about
@@ -141,6 +179,9 @@ minutes.
 | `ip/` | one SPICE subcircuit a block (`cint.spice` holds Cint with its wire loads for the top level and the benches), and `gumsigma.spice`, the level above with the remaining estimated wire loads |
 | `layout/` | `core.py`, which draws the core, and `render.py`, which renders its picture |
 | `bench/` | the benches (`modulator.inc` is the circuit that `loop` and `run` share); `bench/post/` the measurement scripts |
-| `tests/` | tests of the measurement scripts; `tests/faults/` the planted faults |
+| `model/` | the Python model: `loop.py` (the loop equations), `characterise.py` with `decks/` (its block simulations), `spectrum.py`, `sinc3.py`, the `model` and `agree` benches and the plots |
+| `rtl/` | `sinc3.sv`, the decimator, and its Icarus benches in `rtl/tb/` |
+| `flow/` | `run.sh` and the OpenROAD flow configuration of the decimator |
+| `tests/` | tests of the measurement scripts and the model; `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configurations (`core.toml` for the drawn core, `gumsigma.toml` for every row), the locked limits and the list of open items |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet (its table of rows is written by `datasheet_figures.py` from a sign-off run), design review, design notes and plots |
