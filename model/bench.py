@@ -1,9 +1,9 @@
 import os
 import resource
-import sys
 
 import numpy as np
 
+from model import characterise
 from model.loop import simulate
 from model.spectrum import snr_db, thd_db
 
@@ -31,30 +31,22 @@ def figures(parameters, seed=1, amplitude=AMPLITUDE):
     }
 
 
-def main():
-    from model import characterise
-
+def measure(argv):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if argv or not folder:
+        raise characterise.DataError("takes no arguments and runs as a command bench, in SIGNOFF_DIR")
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    report = {}
+    parameters = characterise.characterise(folder, report)
+    parameters.to_json(os.path.join(folder, "parameters.json"))
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise characterise.DataError("SIGNOFF_DIR is not set; run through signoff as a command bench")
-        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-        report = {}
-        parameters = characterise.characterise(folder, report)
-        parameters.to_json(os.path.join(folder, "parameters.json"))
         results = figures(parameters, seed=seed)
-    except (characterise.DataError, ValueError, OSError) as error:
-        print(f"model: {error}", file=sys.stderr)
-        return 1
+    except ValueError as error:
+        raise characterise.DataError(f"the model run failed: {error}") from None
 
-    for name, value in characterise.figures(parameters) + sorted(report.items()):
-        print(f"{name} = {value:.7g}")
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
     usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"cpu_s = {usage:.1f}")
-    return 0
+    return characterise.figures(parameters) + sorted(report.items()) + list(results.items()) + [("cpu_s", usage)]
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    characterise.run(measure)

@@ -15,7 +15,7 @@ DECKS = Path(__file__).resolve().parent / "decks"
 sys.path.insert(0, str(ROOT / "bench" / "post"))
 
 from gm_residual import residual_pct  # noqa: E402
-from spicedata import DataError, Table, about, check_operating_point  # noqa: E402
+from spicedata import DataError, Table, about, check_operating_point, run  # noqa: E402
 
 from model.parameters import Parameters  # noqa: E402
 
@@ -463,23 +463,14 @@ def figures(parameters):
     return result
 
 
-def main():
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise DataError("SIGNOFF_DIR is not set; run through signoff as a command bench")
-        report = {}
-        parameters = characterise(folder, report)
-        lines = figures(parameters) + sorted(report.items())
-        for name, value in lines:
-            if not math.isfinite(value):
-                raise DataError(f"{name} is not finite")
-    except DataError as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        sys.exit(1)
-    for name, value in lines:
-        print(f"{name} = {value:.7g}")
+def measure(argv):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if argv or not folder:
+        raise DataError("takes no arguments and runs as a command bench, in SIGNOFF_DIR")
+    report = {}
+    parameters = characterise(folder, report)
+    return figures(parameters) + sorted(report.items())
 
 
 if __name__ == "__main__":
-    main()
+    run(measure)

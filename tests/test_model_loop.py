@@ -153,3 +153,33 @@ def test_snr_of_known_white_noise():
 def test_spectrum_refuses_a_short_or_shapeless_record(record):
     with pytest.raises(ValueError):
         thd_db(record, 3)
+
+
+# BENCH COMMAND
+def test_bench_outside_signoff_fails_with_one_message():
+    import os
+    import subprocess
+    import sys
+
+    from conftest import ROOT
+
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    process = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
+                             capture_output=True, text=True, timeout=60)
+    assert process.returncode == 1 and process.stdout == ""
+    assert "SIGNOFF_DIR" in process.stderr and "Traceback" not in process.stderr
+
+
+def test_bench_without_the_signoff_netlists_fails(tmp_path):
+    import os
+    import subprocess
+    import sys
+
+    from conftest import ROOT
+
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    environment["SIGNOFF_DIR"] = str(tmp_path)
+    process = subprocess.run([sys.executable, "-m", "model.bench"], cwd=ROOT, env=environment,
+                             capture_output=True, text=True, timeout=60)
+    assert process.returncode == 1 and process.stdout == ""
+    assert "is not set" in process.stderr and "Traceback" not in process.stderr

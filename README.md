@@ -88,7 +88,9 @@ by logic_bench). The filter resistors contribute 32 nV/rtHz of the 61.6 nV/rtHz 
 and 85 C, and the project's row noise_filter keeps that share in the noise bench.
 `int2_loop` simulates `int2_open` from `ip/int2.spice` (int2 with its CMFB loop brought out to
 two ports) rather than the `int2` cell. The gain error is read from bitstream means of 200
-triangular-weighted bits, so a small gain error can come out as an exact fraction.
+triangular-weighted bits, so a small gain error can come out as an exact fraction. The model's
+THD is the loop's distortion in a noiseless run, and its SNR comes from a second run with the
+input-referred noise of the .noise fit (the datasheet shows both).
 
 Open: the model's SNR stretch row is missed at every corner (78.3 to 80.6 dB against 84 dB),
 because the flicker noise of the pairs and the summing-node sources dominates 10 to 500 Hz. A
@@ -158,19 +160,18 @@ into figures.
 | `run` | the main job: one transient of the whole modulator, no row | mean, input_mv | 423 s |
 | `quantiser` | the quantiser alone with 1 mV and 0.5 V steps, no row | decision delays, skew, kickback | 15 s |
 | `model` | command: six block simulations at the corner and sample (`model/decks/`), then the Python model for 4096 + 2^17 cycles with and without input noise | thd_db, snr_db, the parameters | 32 s |
-| `agree` | command: the loop deck at +32 mV through signoff's netlists, and the model from rest with the same window | mean_error_pct | about 600 s |
+| `agree` | command: the loop deck at +32 mV through signoff's netlists, and the model from rest with the same window | mean_error_pct | about 650 s |
 | `logic_bench` | command: a model bitstream (0.5 s of sine, DC and ramps) through `rtl/sinc3.sv` in Icarus, every word against the model's own sinc3 | failures | 20 s |
 | `logic_reset` | command: reset at start and mid-run in Icarus, every output bit checked for X and Z | unknown_outputs | 1.4 s |
 | `logic_flow` | command: `flow/run.sh`, the decimator through the OpenROAD flow, then KLayout DRC and OpenSTA at the slow and fast corners with a 5 % derate | violations, slack_slow_ns, slack_fast_ns | about 400 s |
 
 CPU times are for one ngspice thread at the typical corner with the extracted core, from
 single runs of each bench with signoff's own set-up included. One loop transient takes about
-7 CPU-minutes, within its 8-minute budget. `.ci/run` prints the time of each configuration.
-In the last run on a clean clone the sign-off of `signoff/core.toml` took 19 s and that of
-`signoff/gumsigma.toml` 1162 s on 8 cores, with the four loop runs in parallel, and the whole
-of `.ci/run` took 1236 s and 79 CPU-minutes (an earlier run with the same figures took 1020 s
-and 65 CPU-minutes, as the host's speed varies). A 2-core machine then needs about 40 to 50
-minutes.
+7 CPU-minutes on an idle host, within its 8-minute budget, and about 10 minutes while CI keeps
+every core busy. `.ci/run` prints the time of each configuration. In the last run on a clean
+clone the sign-off of `signoff/core.toml` took 20 s and that of `signoff/gumsigma.toml`
+1549 s on 8 cores, and the whole of `.ci/run` took 1649 s (27.5 minutes) and 139 CPU-minutes.
+A 2-core machine then needs about 75 minutes.
 
 ## Files
 
