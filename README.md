@@ -169,9 +169,9 @@ CPU times are for one ngspice thread at the typical corner with the extracted co
 single runs of each bench with signoff's own set-up included. One loop transient takes about
 7 CPU-minutes on an idle host, within its 8-minute budget, and about 10 minutes while CI keeps
 every core busy. `.ci/run` prints the time of each configuration. In the last run on a clean
-clone the sign-off of `signoff/core.toml` took 20 s and that of `signoff/gumsigma.toml`
-1549 s on 8 cores, and the whole of `.ci/run` took 1649 s (27.5 minutes) and 139 CPU-minutes.
-A 2-core machine then needs about 75 minutes.
+clone (427f3ed) the sign-off of `signoff/core.toml` took 19 s and that of
+`signoff/gumsigma.toml` 1481 s on 8 cores, and the whole of `.ci/run` took 1588 s (26.5
+minutes) and 133 CPU-minutes. A 2-core machine then needs about 75 minutes.
 
 ## Files
 
