@@ -23,11 +23,11 @@ rfbp fbps fbp 30k
 rfbn fbns fbn 30k
 
 * CROSSED DRAINS
-* Each drain reaches its summing node as at the top level, through a source that reads its current.
-voip sump oip 0
-voin sumn oin 0
-vofp sumn ofp 0
-vofn sump ofn 0
+* Each drain reaches node D as at the top level, through a source that reads its current.
+voip dp oip 0
+voin dn oin 0
+vofp dn ofp 0
+vofn dp ofn 0
 
 * SUMMING-NODE SERVO
 * A differential current of 1 A/V holds SUMP - SUMN at zero in place of the OTA and Cint.
@@ -39,7 +39,9 @@ gservo sump sumn sump sumn 1
 voutp vcmx outp 0
 voutn vcmx outn 0
 
-xdut inp inn fbp fbn oip oin ofp ofn sump sumn outp outn ibc vcms vcmx vdd 0 core
+* CORE
+* PH high holds every chopper straight.
+xdut inp inn fbp fbn oip oin ofp ofn dp dn sump sumn outp outn vdd 0 ibc vcms vcmx vdd 0 core
 
 .control
 set wr_singlescale
@@ -58,7 +60,7 @@ print gm_in_us gm_fb_us
 * BIAS AT ZERO INPUT
 let tail_in_ua = 1e6*(i(voip)[40]+i(voin)[40])
 let tail_fb_ua = 1e6*(i(vofp)[40]+i(vofn)[40])
-let sum_cm_mv = 1000*((v(sump)[40]+v(sumn)[40])/2-v(vcms)[40])
+let sum_cm_mv = 1000*((v(dp)[40]+v(dn)[40])/2-v(vcms)[40])
 print tail_in_ua tail_fb_ua sum_cm_mv
 .endc
 

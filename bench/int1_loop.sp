@@ -41,7 +41,8 @@ ebs bs half error2low 0 1
 ebsb bsb half error2low 0 -1
 
 * CORE, CINT AND LOAD
-xdut inp inn fbp fbn drainip drainin drainfp drainfn sump sumn outpc outnc ibc vcms vcmxc vdd 0 core
+* PH high holds every chopper straight.
+xdut inp inn fbp fbn drainip drainin drainfp drainfn dp dn sump sumn outpc outnc vdd 0 ibc vcms vcmxc vdd 0 core
 xcint sump sumn x1p x1n 0 cint
 xint2 x1p x1n x2p x2n bs bsb ibi vcmx vdd 0 int2
 cw2p x2p 0 50f
@@ -56,12 +57,12 @@ iinjp 0 outpc dc 0 ac 0
 iinjn outnc 0 dc 0 ac 0
 
 * COMMON-MODE PROBE AT THE PAIR DRAINS
-* The four drains join the summing nodes through equal sources, so the summing-node CMFB
-* loop is broken at high impedance by a common-mode double injection.
-vsip sump drainip dc 0 ac 0
-vsin sumn drainin dc 0 ac 0
-vsfp sumn drainfp dc 0 ac 0
-vsfn sump drainfn dc 0 ac 0
+* The four drains join node D through equal sources, so the summing-node CMFB loop is broken
+* at high impedance by a common-mode double injection.
+vsip dp drainip dc 0 ac 0
+vsin dn drainin dc 0 ac 0
+vsfp dn drainfp dc 0 ac 0
+vsfn dp drainfn dc 0 ac 0
 isip 0 drainip dc 0 ac 0
 isin 0 drainin dc 0 ac 0
 isfp 0 drainfp dc 0 ac 0
@@ -79,7 +80,7 @@ set wr_vecnames
 op
 let x1_mv = 1000*(v(outpc)-v(outnc))
 let x2_mv = 1000*(v(x2p)-v(x2n))
-let sum_cm_mv = 1000*((v(sump)+v(sumn))/2-v(vcms))
+let sum_cm_mv = 1000*((v(dp)+v(dn))/2-v(vcms))
 let out_cm_mv = 1000*((v(outpc)+v(outnc))/2-v(vcmxc))
 print x1_mv x2_mv sum_cm_mv out_cm_mv
 echo "x1_mv = $&x1_mv" > op.txt
@@ -137,7 +138,7 @@ let ti = (1+idiff)/(-idiff)
 let loop = (tv*ti-1)/(tv+ti+2)
 wrdata int1_dm.dat loop
 
-let tv = -(ac3.v(drainip)+ac3.v(drainin)+ac3.v(drainfp)+ac3.v(drainfn))/(2*(ac3.v(sump)+ac3.v(sumn)))
+let tv = -(ac3.v(drainip)+ac3.v(drainin)+ac3.v(drainfp)+ac3.v(drainfn))/(2*(ac3.v(dp)+ac3.v(dn)))
 let isum = ac4.i(vsip)+ac4.i(vsin)+ac4.i(vsfp)+ac4.i(vsfn)
 let ti = (1+isum)/(-isum)
 let loop = (tv*ti-1)/(tv+ti+2)

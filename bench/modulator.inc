@@ -1,6 +1,9 @@
 .include ../ip/gumsigma.spice
 
 .param tramp=5u
+.param chop=0
+.param tchop=6.75u
+.param tchopramp=1u
 
 * SUPPLY AND BIAS
 * the reference current ramps with the supply so that nothing is forced while VDD is low,
@@ -10,16 +13,18 @@ ibias ibias 0 pwl(0 0 {tramp} 10u)
 cibias ibias 0 1p
 
 * BRIDGE
-* 5 kohm arms, so 2.5 kohm a side at the bridge common mode
-vbp bridgep 0 {vcm+vin/2}
-vbn bridgen 0 {vcm-vin/2}
+* 5 kohm arms, so 2.5 kohm a side at the bridge common mode. The bridge and the reference
+* pair are excited from the supply and ramp with it. Held at vcm through a supply below 1 V,
+* they forward-bias the chopper switches' PMOS junctions, and ngspice stalled there.
+vbp bridgep 0 pwl(0 0 {tramp} {vcm+vin/2})
+vbn bridgen 0 pwl(0 0 {tramp} {vcm-vin/2})
 rbp bridgep inp 2.5k
 rbn bridgen inn 2.5k
 
 * REFERENCE PAIR
 * 50 mV about vcm, each from 2 ohm including wiring
-vrp refsp 0 {vcm+0.025}
-vrn refsn 0 {vcm-0.025}
+vrp refsp 0 pwl(0 0 {tramp} {vcm+0.025})
+vrn refsn 0 pwl(0 0 {tramp} {vcm-0.025})
 rrp refsp refp 2
 rrn refsn refn 2
 
@@ -33,6 +38,19 @@ rclk clks clk 200
 * edge (ngspice posts the end of an edge late), and Newton ran away in the quantiser.
 vclkmark clkmark 0 pulse(0 0 {tramp+1n} 2n 2n 498n 1u)
 
-xdut inp inn refp refn ibias clk bs vdd 0 gumsigma
+* A zero-amplitude pulse every 10 ns through the supply ramp keeps the step short there, where
+* the logic of the quantiser and the chop clock leaves its subthreshold region all at once.
+vrampmark rampmark 0 pulse(0 0 0 1n 1n 3n 10n {tramp/10n})
 
-.options method=trap reltol=1e-4
+* CHOP
+* A static pin through 1 kohm, low through the supply ramp and two clock cycles after it. With
+* chop=1 it rises from tchop over 1 us, as a pin held by an RC does. A 10 ns edge, which sets
+* every divider stage free at once, stopped one transient at that edge.
+vchop chops 0 pwl(0 0 {tchop} 0 {tchop+tchopramp} {chop*vdd})
+rchop chops chop 1k
+
+xdut inp inn refp refn ibias clk chop bs vdd 0 gumsigma
+
+* The loop decks run at the default reltol of 1e-3 with a 40 ns step cap, which took half the
+* CPU time of reltol 1e-4 with a 20 ns cap on the same netlist.
+.options method=trap reltol=1e-3

@@ -36,7 +36,7 @@ rrefn refsn refn 2
 
 * CORE, CINT AND FILTER
 * BS held high: the P leg sits on REFP and the N leg on REFN
-xdut inp inn fbp fbn sump sumn sumn sump sump sumn x1p x1n ibc vcms vcmx vdd 0 core
+xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn x1p x1n vdd 0 ibc vcms vcmx vdd 0 core
 xcint sump sumn x1p x1n 0 cint
 xdac refp refn vdd 0 fbp fbn vdd 0 dac_filter
 
@@ -55,6 +55,10 @@ print sum_mv >> op.txt
 noise v(x1p,x1n) vin dec 20 10 100k 1
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum onoise_n.xdac.xr1p.nr1 onoise_n.xdac.xr1n.nr1 onoise_n.xdac.xr2p.nr1 onoise_n.xdac.xr2n.nr1
+
+* every contribution, for the chopped and unchopped split; wrdata can't carry names with spaces
+set filetype=ascii
+write noise.raw all
 .endc
 
 .end

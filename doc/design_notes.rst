@@ -77,6 +77,193 @@ transients with no stop, together with 16 short runs at the crossing. The old de
 33 us on the wcs crossing in the same set. Three runs of ``.ci/run`` on 2026-12-20 added 24
 transients (the three locked corners and the bcs crossing, both inputs, in each) with no stop.
 
+Loop transient cost halved
+--------------------------
+
+Under load on a review host, one loop transient took 826 s of wall time and the bench runs two
+in series, so its wall time sat at its 30-minute limit. We looked at where the time goes in a
+35 us run of the +32 mV deck at typical (``rusage all``, old core, reltol 1e-4, 20 ns cap):
+
+- 81 % of the CPU time is matrix load, that is the PSP and r3_cmc evaluations, once per device
+  and Newton iteration. Factor and solve take 14 %.
+- 210 accepted points a clock cycle, 135 of them in the 5 ns after the rising and falling clock
+  edges, with steps of 10 to 100 ps while the quantiser switches. The 20 ns cap sets another 40.
+- 3.2 Newton iterations a point, 18 % of the points rejected.
+- The extracted core cost 1.6 times the schematic core at the same iteration count, because
+  each finger and each dummy is a device of its own.
+
+Counted over the 35 us run (iterations against 26,488 for the old deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Iterations
+     - Points a cycle
+     - Bits of the 29 cycles
+   * - reltol 1e-3
+     - 14,029
+     - 123
+     - same
+   * - reltol 1e-3, chgtol 1e-13
+     - 10,890
+     - 101
+     - same
+   * - reltol 1e-3, trtol 15
+     - 11,527
+     - 107
+     - 4 differ
+   * - reltol 1e-3, 40 ns cap
+     - 12,571
+     - 102
+     - same
+   * - reltol 5e-4 / 3e-4
+     - 17,276 / 20,229
+     -
+     -
+   * - reltol 1e-4, chgtol 1e-13 / 1e-12
+     - 17,671 / stopped at 19 us
+     -
+     -
+   * - reltol 1e-4, abstol 1e-10
+     - 26,421
+     -
+     -
+
+The loop decks now run at reltol 1e-3, the simulator's default, with a 40 ns cap
+(``bench/modulator.inc`` and the tran lines). chgtol was left alone, because 1e-12 brought back
+a T1 stop at the rising clock edge at 19 us. The whole +32 mV transient of the old netlist at typical,
+both decks run side by side on the same loaded host, took 595 s of CPU time and 205,799
+iterations with the old options and 286 s and 96,852 iterations with the new ones.
+
+Count, old netlist, extracted core: the loop bench at typical, slow_cold and fast_hot, and at
+-40 C with 3.0 V at typical and at fast_hot, gave 10 transients with no stop. Against the CI run
+of 2026-12-20 on the same netlist the figures were:
+
+- gain error -0.080 % (was -0.064 %) at typical, 0.112 % (0.128 %) at slow_cold, 0 % (-0.016 %)
+  at the fast, cold crossing, which is one unit of the triangular mean (0.016 %) in each case;
+- headroom 1.429, 1.160 and 1.316 V (1.429, 1.182 and 1.315 V), start-up 5, 9 and 4 cycles (5,
+  9, 4), power 0.800 mW (0.800 mW).
+
+At reltol 1e-3 the gain figure carries some numerical scatter. The same bench at slow_cold with
+the old 20 ns cap gave 0.287 %, while reltol 1e-4 with a 19 ns cap reproduced 0.128 % exactly.
+So the gain error at slow_cold scatters by up to about 0.17 % between runs that differ only in
+their step control, against the 3 % limit. The other corners moved by at most one unit.
+
+Chopped mode
+------------
+
+Three choppers of one subcircuit (``ip/chopper.spice``, 10u/0.5u NMOS and 20u/0.5u PMOS
+switches, about 370 ohm at vcm) sit in the core: A at the input pair's gates, B at the
+replica's gates and C between node D (pair drains, summing-node sources, summing-node CMFB
+sense) and the OTA inputs. The chop clock (``ip/chop_clock.spice``) divides CLK by 100 and is
+held with PH high while CHOP is low.
+
+Choice of N
+~~~~~~~~~~~
+
+The model, with parameters from the block simulations of the extracted core at each corner and
+no mismatch, gave for the two values of N that the loop window allows (a 1.5 mV offset
+difference added to the input pair where named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - N = 50, typ / slow_cold / fast_hot
+     - N = 100, typ / slow_cold / fast_hot
+   * - THD (dB)
+     - -75.3 / -79.2 / -74.3
+     - -77.9 / -80.4 / -73.7
+   * - SNR 10 to 500 Hz (dB)
+     - 76.7 / 77.6 / 74.0
+     - 78.4 / 82.3 / 75.2
+   * - gain error from gate charge (%)
+     - +1.25 / +1.85 / +0.79
+     - +0.62 / +0.91 / +0.38
+   * - X1 ripple at 1.5 mV (mV peak to peak)
+     - 39 / 32 / 34
+     - 50 / 66 / 36
+   * - chop tone in the sinc3 words at 1.5 mV (uV)
+     - 0 / 0 / 0
+     - 3.5 / 1.8 / 3.8
+
+We chose N = 100. It halves the gate-charge gain error and gives 1.2 to 4.8 dB more SNR, for
+more ripple at X1 (within the headroom) and a 2 kHz tone of about 0.24 % of the offset
+difference in the decimated words. Over the 20 mismatch samples at typical the model gave THD
+of -75.3 dB at worst and a gain error of 0.61 to 0.63 %.
+
+Chopped SNR misses 84 dB
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the pairs' flicker chopped, the model's SNR from 10 to 500 Hz is still 75.2 to 82.3 dB
+against the 84 dB that the chopped mode must reach. Removing the replica's gate charge from the
+model gives 87.1 to 87.6 dB, so that charge is the cause. Chopper B turns the replica's gate
+capacitance (2.8 pF differential) over at each edge, and the charge 2*C*v_FB that it takes from
+the filter's last capacitor carries the filter's 2.3 mV of ripple, sampled at twice f_ch. The
+filtered quantisation noise folds into the band. fast_hot is worst because its lower filter
+resistance leaves more ripple.
+
+Three attempts, each run in the model at the three corners:
+
+- N = 100 in place of 50 (table above): 78.4 / 82.3 / 75.2 dB, from 76.7 / 77.6 / 74.0 dB.
+- The gate charge halved, as a short of the replica gates at each edge would do: 83.9 / 87.7 /
+  78.3 dB.
+- N = 250, which breaks the rule that N divides 100: 85.8 / 83.2 / 81.0 dB.
+
+None reaches 84 dB at fast_hot. A larger last filter capacitor would scale the kick down but
+adds MIM, which the capacitor budget must lose. The row model_snr_chop stands in
+``signoff/pending`` with its best figure. Chopping still removes the pairs' and the summing-node
+sources' flicker from the band, and the plain mode's 78.3 to 80.6 dB is the figure to compare.
+
+Supply ramp stalls with the choppers
+------------------------------------
+
+The first loop transients with the choppers in the core stopped during the supply ramp, at
+1.1 to 1.3 us ('timestep too small'), with the same netlist that ran through on the schematic
+core. Two causes were found.
+
+- The bridge and the reference were held at vcm from t = 0 while VDD ramped from 0, so the
+  chopper switches' PMOS junctions to their wells were forward biased early in the ramp. The
+  bridge and the reference pair now ramp with the supply, as a ratiometric bridge does.
+- The first chop clock, a ripple counter of static master-slave toggles with keepers, a
+  clocked synchroniser and a clocked reset, stalled ngspice near VDD = 0.6 V at -40 C and
+  1.1 V at 27 C. No clock edge comes during the ramp, so every keeper resolved at once. Gear
+  integration ran through but cost 36 % more iterations, and forcing the reset from CHOP
+  alone helped only at 27 C. It also held 171 transistors, which made the whole loop
+  transient 1.7 times slower. It was replaced by a counter of true single-phase toggles,
+  whose dynamic nodes have no latch to resolve and are set directly while the divider is
+  held.
+- With CHOP fed straight to that counter's set logic, a 10 ns CHOP edge stopped the 2600-cycle
+  transient at the edge, and a 1 us ramp stopped the agreement transient halfway up it, with
+  trap and with Gear alike. A slow CHOP held the count and the set in a loop of half-set
+  stages. CHOP now reaches the divider through one single-phase flip-flop at the falling clock
+  edge, so the set is released in one step, and the benches raise CHOP over 1 us, as a pin
+  held by an RC does. The chop clock holds 113 transistors.
+
+The chop clock's output nodes are dynamic for up to 25 us (the last toggle). The chop_clock
+bench samples its slowest output and second nodes before every falling clock edge and reports
+the largest distance from a rail (hold_droop_mv). The output nodes stay within 10 mV of a rail.
+Each toggle's second node rests at up to 0.8 V instead of 0 V once its first node falls while
+the clock is high, a charge step through the gate of the device between them. That node then
+holds the output PMOS fully on, so the output keeps its state, and the count was exact in every
+run.
+
+Drawing the core with the choppers
+----------------------------------
+
+The core was drawn again with the three choppers as quads of their own, each the mirror image
+of itself with P and N exchanged, their clock lines between a VSS and a VDD lane. DRC passed at
+the first complete run. To cut the loop's CPU time, every device outside the pair array and the
+tails was then drawn with fewer, wider fingers (211 to 143 extracted devices, 90,804 to 98,708
+um2). The wider fingers met four rules of the kit's deck:
+
+- LU.a: 20 um PMOS fingers reach beyond 20 um from one tie, so the PMOS row has ties above and
+  below, and each chopper PMOS group a vertical tie.
+- NBL.b: the ntap1 cell draws its own nBuLay, so a separate tie needs an nBuLay link.
+- TGO.a: a tie must not cross the edge of its row's thick oxide.
+- M2.b: a tie via within 1 um of a lane via leaves a notch, so tie vias skip those places.
+
 Noise breakdown written as one table
 ------------------------------------
 

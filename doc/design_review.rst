@@ -5,8 +5,9 @@ The plan was reviewed before design work by readers who had only the specificati
 plan. Each finding below is a case that they worked through step by step. Findings R1 to R7
 came from the first reading, S1 and S2 from a second reading of the same plan, and T1 and T2
 from a reading of the first cut on transistors, which also ran the loop and the short benches
-at crossings of process, passives, supply, temperature and vcm. No limit was eased to resolve
-any of them.
+at crossings of process, passives, supply, temperature and vcm. U1 came from a run of CI on
+another host, C1 and C2 from a reading of the chopped mode before it was built, and C3 from the
+model of the chopped mode once it was built. No limit was eased to resolve any of them.
 
 The summing-node CMFB trims the pair tails rather than the summing-node PMOS sources (see the
 design notes). The reading of the first cut worked that change through balance, stability,
@@ -137,3 +138,44 @@ start-up and overload and found it sound.
      - ``bench/gm_match.sp``; rows gm_match, gm_match_mc and the project's row
        gm_match_mc_fast_cold (20 seeds at ff and -40 C); core_match in
        ``signoff/core.toml``
+   * - U1
+     - In a CI run on a loaded host the loop bench at typical and at fast_hot did not finish
+       within its 30-minute limit, because one transient took up to 826 s of wall time and
+       the bench runs two in series.
+     - serious
+     - The time went into device evaluations (81 % of the CPU time) at 210 points a clock
+       cycle, most of them in the 5 ns after each clock edge. The loop decks now run at the
+       default reltol of 1e-3 with a 40 ns step cap, which halved the CPU time of the old
+       netlist (595 to 286 s, same host, side by side). The core was drawn with fewer fingers
+       (211 to 143 extracted devices). Counts, figures and the scatter of the gain figure at
+       slow_cold are in the design notes. Every long bench has a ``minutes`` of at least twice
+       its wall time with every core busy.
+     - ``bench/loop.sp`` in ``.ci/run``; CPU per transient idle and loaded in the README
+   * - C1
+     - The chop tone passes the loop's 200-cycle triangle unless N divides 100, and a divider
+       that starts from any state gives each run another phase.
+     - serious
+     - N = 100 (10 kHz). The chop clock is held in reset while CHOP is low, so the phase is
+       the same in every run and in the model. The residual offset is read through the sinc3
+       from ``make chopped-offset``.
+     - model tests ``test_square_wave_offset_leaves_nothing_in_the_window_mean`` (N = 50 and
+       100) and ``test_square_wave_offset_leaks_at_64``;
+       rows loop_chop_gain and model_agree_chop; ``make chopped-offset``
+   * - C2
+     - The chopped loop costs more than the plain one, so CI would exceed its CPU budget
+       with the chopped loop at every corner.
+     - moderate
+     - The chopped loop and the chopped agreement run at typical in CI, and
+       ``make chopped-corners`` runs slow_cold and fast_hot (results in the design notes).
+     - ``.ci/run`` times each configuration; the README records them
+   * - C3
+     - Chopper B turns the replica's gate charge (2 x 2.8 pF) over onto the filter's last
+       capacitor at every chop edge, so the filter's 2.3 mV of ripple is sampled at twice
+       f_ch and quantisation noise folds into 10 to 500 Hz. The model gives 75.2 to 82.3 dB
+       against the 84 dB that the chopped mode must reach.
+     - serious
+     - None found within this architecture. Three recorded attempts (N = 100 against 50, half
+       the gate charge by shorting the gates at each edge, N = 250) each missed at fast_hot
+       (design notes). The row stands in ``signoff/pending`` with its best figure.
+     - row model_snr_chop; model test ``test_gate_charge_reads_high_by_4_fch_c_r``
+

@@ -1,12 +1,21 @@
 .include gm_pair.spice
 .include int1_ota.spice
+.include chopper.spice
 
-.subckt core INP INN FBP FBN OIP OIN OFP OFN SUMP SUMN OUTP OUTN IBC VCMS VCMX VDD VSS
+.subckt core INP INN FBP FBN OIP OIN OFP OFN DP DN SUMP SUMN OUTP OUTN PH PHB IBC VCMS VCMX VDD VSS
+
+* CHOPPERS
+* All three are straight while PH is high. C lies between node D (the pair drains, crossed at
+* the level above, with the summing-node sources and CMFB sense) and the OTA inputs, so the
+* sources' offset and flicker are chopped together with the pairs'.
+xchopa INP INN ingatep ingaten PH PHB VDD VSS chopper
+xchopb FBP FBN fbgatep fbgaten PH PHB VDD VSS chopper
+xchopc DP DN SUMP SUMN PH PHB VDD VSS chopper
 
 * TRANSCONDUCTORS
 * Both tails hang on the summing-node CMFB, so the two pairs always carry equal currents.
-xgmin INP INN OIP OIN tail VDD VSS gm_pair
-xgmfb FBP FBN OFP OFN tail VDD VSS gm_pair
+xgmin ingatep ingaten OIP OIN tail VDD VSS gm_pair
+xgmfb fbgatep fbgaten OFP OFN tail VDD VSS gm_pair
 
 * FIRST-INTEGRATOR OTA
 xota SUMP SUMN OUTP OUTN IBC cascn cascp VCMX VDD VSS int1_ota
@@ -25,17 +34,17 @@ xrps VDD psbase VSS rhigh w=3.1u l=234u b=0 $ 5.2 times the source degeneration
 
 * SUMMING-NODE SOURCES
 * Their gates are static, so that both devices and resistors can be large for low flicker noise.
-xsrcp SUMP sourcegate srcp VDD sg13_hv_pmos w=160u l=4u ng=1 as=54.4p ad=54.4p ps=320.68u pd=320.68u $ 640 um2 for flicker, Vdsat 0.2 V
+xsrcp DP sourcegate srcp VDD sg13_hv_pmos w=160u l=4u ng=1 as=54.4p ad=54.4p ps=320.68u pd=320.68u $ 640 um2 for flicker, Vdsat 0.2 V
 xrsrcp VDD srcp VSS rhigh w=16u l=234u b=0 $ 20 kohm, 0.54 V, 3700 um2 for flicker
-xsrcn SUMN sourcegate srcn VDD sg13_hv_pmos w=160u l=4u ng=1 as=54.4p ad=54.4p ps=320.68u pd=320.68u $ 640 um2 for flicker, Vdsat 0.2 V
+xsrcn DN sourcegate srcn VDD sg13_hv_pmos w=160u l=4u ng=1 as=54.4p ad=54.4p ps=320.68u pd=320.68u $ 640 um2 for flicker, Vdsat 0.2 V
 xrsrcn VDD srcn VSS rhigh w=16u l=234u b=0 $ 20 kohm, 0.54 V, 3700 um2 for flicker
 
 * SUMMING-NODE CMFB
 * A rising summing-node common mode raises both pair tails, which pull it back down.
-xsensesp sensesum SUMP comsp VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion trims the loop gain
+xsensesp sensesum DP comsp VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion trims the loop gain
 xrefsp VDD VCMS comsp VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches its sense device
 xtailsp comsp IBC VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 5 uA
-xsensesn sensesum SUMN comsn VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion trims the loop gain
+xsensesn sensesum DN comsn VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ moderate inversion trims the loop gain
 xrefsn VDD VCMS comsn VSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches its sense device
 xtailsn comsn IBC VSS VSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 5 uA
 xsdiode sensesum sensesum VDD VDD sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 5 uA from both sense devices

@@ -12,7 +12,7 @@ OUT = "build/layout/core.gds"
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
 }
 PINS = {"Metal2": (10, 2), "Metal3": (30, 2)}
 
@@ -68,6 +68,7 @@ SOURCE_BAR = (-1.1, -0.4)
 GATE_BAR = (0.3, 0.9)      # above wf
 DRAIN_BAR = (1.4, 2.1)     # above wf
 BELOW, ABOVE = 1.1, 2.1    # reach of the bars beyond the active area
+MIN_WIDTH = 2.06           # keeps the gate and drain taps of one finger apart
 
 
 class Device:
@@ -76,19 +77,27 @@ class Device:
         self.width, self.height, self.taps = width, height, taps
 
 
+def footprint(kind, w, l, n):
+    """Drawn width of a row entry: devices narrower than MIN_WIDTH get their bars widened."""
+    if kind == "rhigh":
+        return n * (w + 1.0) - 1.0
+    return max(n * (l + 0.38) + 0.3, MIN_WIDTH)
+
+
 def mos(kind, w, l, ng, x0, y0, facing, nets, at=None):
     wf = w / ng
     pitch = l + 0.38
     width = ng * pitch + 0.3
+    pad = (footprint(kind, w, l, ng) - width) / 2
 
     def point(x, y):
-        return x0 + x, (y0 + y if facing == "up" else y0 + wf - y)
+        return x0 + pad + x, (y0 + y if facing == "up" else y0 + wf - y)
 
     def rect(name, xa, ya, xb, yb):
         box(name, *point(xa, ya), *point(xb, yb))
 
-    place(pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng), x0, y0 + (wf if facing == "down" else 0),
-          mirror=facing == "down")
+    place(pcell(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng), x0 + pad,
+          y0 + (wf if facing == "down" else 0), mirror=facing == "down")
 
     # gate bar
     rect("GatPoly", 0.34, wf + 0.18, 0.34 + (ng - 1) * pitch + l, wf + 0.98)
@@ -97,11 +106,11 @@ def mos(kind, w, l, ng, x0, y0, facing, nets, at=None):
         start = 0.34 + k * pitch + (l - (count - 1) * 0.38 - 0.16) / 2
         for c in range(count):
             rect("Cont", start + c * 0.38, wf + 0.5, start + c * 0.38 + 0.16, wf + 0.66)
-    rect("Metal1", 0, wf + GATE_BAR[0], width, wf + GATE_BAR[1])
+    rect("Metal1", -pad, wf + GATE_BAR[0], width + pad, wf + GATE_BAR[1])
 
     # source and drain bars
-    rect("Metal1", 0, SOURCE_BAR[0], width, SOURCE_BAR[1])
-    rect("Metal2", 0, wf + DRAIN_BAR[0], width, wf + DRAIN_BAR[1])
+    rect("Metal1", -pad, SOURCE_BAR[0], width + pad, SOURCE_BAR[1])
+    rect("Metal2", -pad, wf + DRAIN_BAR[0], width + pad, wf + DRAIN_BAR[1])
     for k in range(ng + 1):
         xs = 0.15 + k * pitch
         if k % 2 == 0:
@@ -115,14 +124,14 @@ def mos(kind, w, l, ng, x0, y0, facing, nets, at=None):
             rect("Via1", xs - 0.095, yv, xs + 0.095, yv + 0.19)
 
     # taps: the gate's stays clear of the drain strips' Metal2
-    at = {"g": 0.3, "d": width - 0.3, "s": width / 2, **(at or {})}
+    at = {"g": 0.3 - pad, "d": width + pad - 0.3, "s": width / 2, **(at or {})}
     drains = [0.15 + k * pitch for k in range(1, ng + 1, 2)]
     assert all(abs(at["g"] - xd) >= 0.71 for xd in drains), "gate tap on a drain strip"
     taps = {key: (nets[key], *point(at[key], y), bottom)
             for key, y, bottom in (("s", sum(SOURCE_BAR) / 2, "Metal1"),
                                    ("g", wf + sum(GATE_BAR) / 2, "Metal1"),
                                    ("d", wf + sum(DRAIN_BAR) / 2, "Metal2"))}
-    return Device(x0, y0 - (BELOW if facing == "up" else ABOVE), facing, width,
+    return Device(x0, y0 - (BELOW if facing == "up" else ABOVE), facing, width + 2 * pad,
                   wf + BELOW + ABOVE, taps)
 
 
@@ -158,7 +167,7 @@ LANE = 1.2
 
 class Channel:
     def __init__(self, name, lanes):
-        self.name, self.lanes, self.tie = name, lanes, None
+        self.name, self.lanes, self.ties = name, lanes, []
         self.y, self.height = 0.0, (len(lanes) + 1) * LANE
         self.points = {}
 
@@ -186,7 +195,7 @@ def connect(tap, channel):
 
 
 # NET LIST
-XA = 18.0     # left edge of the devices, right of the trunks
+XA = 20.4     # left edge of the devices, right of the trunks
 FINGER_W, FINGER_L = 20.0, 22.8   # a quarter of each pair device
 FINGER_X = FINGER_L + 0.68        # drawn length of one finger
 UNIT = FINGER_X + 1.32             # pitch of the pair array
@@ -195,10 +204,10 @@ GAP = 1.5     # between devices in a row
 # Pair fingers of 20u/22.8u on a point-symmetric Latin square: every row and column holds one
 # finger of each device, and all four centroids fall on the array's centre.
 FINGERS = {
-    "A": {"d": "OIP", "g": "INP", "s": "gmin.source"},
-    "B": {"d": "OIN", "g": "INN", "s": "gmin.source"},
-    "C": {"d": "OFP", "g": "FBP", "s": "gmfb.source"},
-    "D": {"d": "OFN", "g": "FBN", "s": "gmfb.source"},
+    "A": {"d": "OIP", "g": "ingatep", "s": "gmin.source"},
+    "B": {"d": "OIN", "g": "ingaten", "s": "gmin.source"},
+    "C": {"d": "OFP", "g": "fbgatep", "s": "gmfb.source"},
+    "D": {"d": "OFN", "g": "fbgaten", "s": "gmfb.source"},
 }
 SQUARE = ["ABCD", "CDAB", "BADC", "DCBA"]
 DUMMY = {"d": "VSS", "g": "VSS", "s": "VSS"}
@@ -213,15 +222,15 @@ TAIL_PITCH = 6.5
 
 # name, kind, w, l, fingers or bars, nets (drain, gate, source) or resistor ends
 N_LOW = [
-    ("xbias", "nmosHV", 20, 2, 2, ("IBC", "IBC", "VSS")),
+    ("xbias", "nmosHV", 20, 2, 1, ("IBC", "IBC", "VSS")),
     ("xcpsink", "nmosHV", 10, 2, 1, ("cascp", "IBC", "VSS")),
     ("xpssink", "nmosHV", 10, 2, 1, ("sourcegate", "IBC", "VSS")),
     ("xcndiode", "nmosHV", 10, 2, 1, ("cnbase", "cnbase", "VSS")),
-    ("xtdiode", "nmosHV", 19, 2, 2, ("tail", "tail", "VSS")),
+    ("xtdiode", "nmosHV", 19, 2, 1, ("tail", "tail", "VSS")),
     None,
-    ("xota.xsinkp", "nmosHV", 40, 2, 4, ("ota.sinkp", "IBC", "VSS")),
-    ("xota.xtail", "nmosHV", 40, 2, 4, ("ota.common", "IBC", "VSS")),
-    ("xota.xsinkn", "nmosHV", 40, 2, 4, ("ota.sinkn", "IBC", "VSS")),
+    ("xota.xsinkp", "nmosHV", 40, 2, 2, ("ota.sinkp", "IBC", "VSS")),
+    ("xota.xtail", "nmosHV", 40, 2, 2, ("ota.common", "IBC", "VSS")),
+    ("xota.xsinkn", "nmosHV", 40, 2, 2, ("ota.sinkn", "IBC", "VSS")),
     None,
     ("xota.xtsensep", "nmosHV", 5, 2, 1, ("ota.degsp", "IBC", "VSS")),
     ("xota.xrdegp", "rhigh", 1, 61.5, 6, ("ota.degsp", "ota.degrp")),
@@ -234,31 +243,31 @@ N_LOW = [
     ("xtailsn", "nmosHV", 10, 2, 1, ("comsn", "IBC", "VSS")),
 ]
 N_HIGH = [
-    ("xota.xncasp", "nmosHV", 40, 1, 4, ("OUTP", "cascn", "ota.sinkp")),
-    ("xota.xinp", "nmosHV", 40, 2, 4, ("ota.foldp", "SUMP", "ota.common")),
-    ("xota.xinn", "nmosHV", 40, 2, 4, ("ota.foldn", "SUMN", "ota.common")),
-    ("xota.xncasn", "nmosHV", 40, 1, 4, ("OUTN", "cascn", "ota.sinkn")),
+    ("xota.xncasp", "nmosHV", 40, 1, 2, ("OUTP", "cascn", "ota.sinkp")),
+    ("xota.xinp", "nmosHV", 40, 2, 2, ("ota.foldp", "SUMP", "ota.common")),
+    ("xota.xinn", "nmosHV", 40, 2, 2, ("ota.foldn", "SUMN", "ota.common")),
+    ("xota.xncasn", "nmosHV", 40, 1, 2, ("OUTN", "cascn", "ota.sinkn")),
     None,
     ("xota.xsensep", "nmosHV", 10, 2, 1, ("ota.sense", "OUTP", "ota.degsp")),
     ("xota.xrefp", "nmosHV", 10, 2, 1, ("ota.ref", "VCMX", "ota.degrp")),
     ("xota.xrefn", "nmosHV", 10, 2, 1, ("ota.ref", "VCMX", "ota.degrn")),
     ("xota.xsensen", "nmosHV", 10, 2, 1, ("ota.sense", "OUTN", "ota.degsn")),
     None,
-    ("xsensesp", "nmosHV", 4, 4, 1, ("sensesum", "SUMP", "comsp")),
+    ("xsensesp", "nmosHV", 4, 4, 1, ("sensesum", "DP", "comsp")),
     ("xrefsp", "nmosHV", 4, 4, 1, ("VDD", "VCMS", "comsp")),
     ("xrefsn", "nmosHV", 4, 4, 1, ("VDD", "VCMS", "comsn")),
-    ("xsensesn", "nmosHV", 4, 4, 1, ("sensesum", "SUMN", "comsn")),
+    ("xsensesn", "nmosHV", 4, 4, 1, ("sensesum", "DN", "comsn")),
 ]
 # The PMOS cascodes turn their outputs to the upper channel, so their drain and source swap.
 P_ROW = [
-    ("xsrcp", "pmosHV", 160, 4, 16, ("SUMP", "sourcegate", "srcp")),
-    ("xpsdiode", "pmosHV", 30.8, 4, 4, ("sourcegate", "sourcegate", "psbase")),
-    ("xsrcn", "pmosHV", 160, 4, 16, ("SUMN", "sourcegate", "srcn")),
+    ("xsrcp", "pmosHV", 160, 4, 8, ("DP", "sourcegate", "srcp")),
+    ("xpsdiode", "pmosHV", 30.8, 4, 2, ("sourcegate", "sourcegate", "psbase")),
+    ("xsrcn", "pmosHV", 160, 4, 8, ("DN", "sourcegate", "srcn")),
     None,
-    ("xota.xtopp", "pmosHV", 60, 2, 6, ("ota.foldp", "ota.ref", "VDD")),
-    ("xota.xpcasp", "pmosHV", 40, 1, 4, ("ota.foldp", "cascp", "OUTP")),
-    ("xota.xpcasn", "pmosHV", 40, 1, 4, ("ota.foldn", "cascp", "OUTN")),
-    ("xota.xtopn", "pmosHV", 60, 2, 6, ("ota.foldn", "ota.ref", "VDD")),
+    ("xota.xtopp", "pmosHV", 60, 2, 3, ("ota.foldp", "ota.ref", "VDD")),
+    ("xota.xpcasp", "pmosHV", 40, 1, 2, ("ota.foldp", "cascp", "OUTP")),
+    ("xota.xpcasn", "pmosHV", 40, 1, 2, ("ota.foldn", "cascp", "OUTN")),
+    ("xota.xtopn", "pmosHV", 60, 2, 3, ("ota.foldn", "ota.ref", "VDD")),
     None,
     ("xota.xdref", "pmosHV", 10, 2, 1, ("ota.ref", "ota.ref", "VDD")),
     ("xota.xdsense", "pmosHV", 10, 2, 1, ("ota.sense", "ota.sense", "VDD")),
@@ -277,10 +286,56 @@ RESISTORS = [
     ("xrcp", "rhigh", 1, 74.3, 2, ("pref", "cascp")),
     ("xrcn", "rhigh", 1, 65.5, 2, ("cascn", "cnbase")),
 ]
-TAPS = {"xtailsn": {"d": 1.4}}   # clears the lane via of xsensesn's source
+TAPS = {"xtailsn": {"d": 1.4},          # clears the lane via of xsensesn's source
+        "xota.xsinkp": {"d": 3.5},      # clear the lane vias of the NMOS cascodes' sources
+        "xota.xsinkn": {"d": 3.5},
+        "xota.xpcasp": {"d": 1.3},      # clear the lane vias of the CMFB sense drains
+        "xota.xpcasn": {"d": 1.3},
+        "xsrcn": {"d": 33.8},           # clears the lane via of xsensesp's drain
+        "xsdiode": {"s": 0.5}}          # clears xrsrcn's VDD end
 
-# Lanes of each channel, bottom up. Both pair sources sit between two VSS lanes.
-PAIR_LANES = ["VSS", "INP", "INN", "FBP", "FBN", "OIP", "OIN", "OFP", "OFN"]
+# Chopper switches (drain, gate, source), the quads of chopper.spice in one finger each.
+# Every quad runs straight P, crossed P, crossed N and straight N, so that it is its own
+# mirror image with P and N exchanged. A and B face up and C faces down, so that all of them
+# take their gates from the lower channel.
+CHOP_LOW_N = [
+    ("xchopa.xnsp", "nmosHV", 10, 0.5, 1, ("INP", "PH", "ingatep")),
+    ("xchopa.xnxp", "nmosHV", 10, 0.5, 1, ("INP", "PHB", "ingaten")),
+    ("xchopa.xnxn", "nmosHV", 10, 0.5, 1, ("INN", "PHB", "ingatep")),
+    ("xchopa.xnsn", "nmosHV", 10, 0.5, 1, ("INN", "PH", "ingaten")),
+    None,
+    ("xchopb.xnsp", "nmosHV", 10, 0.5, 1, ("FBP", "PH", "fbgatep")),
+    ("xchopb.xnxp", "nmosHV", 10, 0.5, 1, ("FBP", "PHB", "fbgaten")),
+    ("xchopb.xnxn", "nmosHV", 10, 0.5, 1, ("FBN", "PHB", "fbgatep")),
+    ("xchopb.xnsn", "nmosHV", 10, 0.5, 1, ("FBN", "PH", "fbgaten")),
+]
+CHOP_LOW_P = [
+    ("xchopa.xpsp", "pmosHV", 20, 0.5, 1, ("INP", "PHB", "ingatep")),
+    ("xchopa.xpxp", "pmosHV", 20, 0.5, 1, ("INP", "PH", "ingaten")),
+    ("xchopa.xpxn", "pmosHV", 20, 0.5, 1, ("INN", "PH", "ingatep")),
+    ("xchopa.xpsn", "pmosHV", 20, 0.5, 1, ("INN", "PHB", "ingaten")),
+    None,
+    ("xchopb.xpsp", "pmosHV", 20, 0.5, 1, ("FBP", "PHB", "fbgatep")),
+    ("xchopb.xpxp", "pmosHV", 20, 0.5, 1, ("FBP", "PH", "fbgaten")),
+    ("xchopb.xpxn", "pmosHV", 20, 0.5, 1, ("FBN", "PH", "fbgatep")),
+    ("xchopb.xpsn", "pmosHV", 20, 0.5, 1, ("FBN", "PHB", "fbgaten")),
+]
+CHOP_HIGH_N = [
+    ("xchopc.xnsp", "nmosHV", 10, 0.5, 1, ("SUMP", "PH", "DP")),
+    ("xchopc.xnxp", "nmosHV", 10, 0.5, 1, ("SUMN", "PHB", "DP")),
+    ("xchopc.xnxn", "nmosHV", 10, 0.5, 1, ("SUMP", "PHB", "DN")),
+    ("xchopc.xnsn", "nmosHV", 10, 0.5, 1, ("SUMN", "PH", "DN")),
+]
+CHOP_HIGH_P = [
+    ("xchopc.xpsp", "pmosHV", 20, 0.5, 1, ("SUMP", "PHB", "DP")),
+    ("xchopc.xpxp", "pmosHV", 20, 0.5, 1, ("SUMN", "PH", "DP")),
+    ("xchopc.xpxn", "pmosHV", 20, 0.5, 1, ("SUMP", "PH", "DN")),
+    ("xchopc.xpsn", "pmosHV", 20, 0.5, 1, ("SUMN", "PHB", "DN")),
+]
+
+# Lanes of each channel, bottom up. Both pair sources sit between two VSS lanes, and the
+# chopper clocks between a VSS and a VDD lane, apart from the signal lanes.
+PAIR_LANES = ["VSS", "ingatep", "ingaten", "fbgatep", "fbgaten", "OIP", "OIN", "OFP", "OFN"]
 SOURCE_LANES = ["VSS", "gmin.source", "gmfb.source", "VSS"]
 LANES = {
     "array0": ["VSS", "OUTN", "OUTP"],
@@ -289,12 +344,13 @@ LANES = {
     "array3": SOURCE_LANES + ["tail"],
     "array4": PAIR_LANES,
     "array5": SOURCE_LANES,
-    "array6": ["VSS", "OUTP", "OUTN", "VSS"],
+    "array6": ["VSS", "OUTP", "OUTN", "VSS", "ingatep", "ingaten", "fbgatep", "fbgaten", "VDD"],
     "lower": ["VSS", "IBC", "cascp", "sourcegate", "cnbase", "tail", "ota.sinkp", "ota.common",
-              "ota.sinkn", "ota.degsp", "ota.degrp", "ota.degrn", "ota.degsn", "comsp", "comsn"],
-    "middle": ["VSS", "OUTP", "OUTN", "VCMX", "VCMS", "VDD", "SUMP", "SUMN", "ota.foldp",
-               "ota.foldn", "ota.ref", "ota.sense", "sensesum", "cascn", "sourcegate", "cascp",
-               "pref", "tail"],
+              "ota.sinkn", "ota.degsp", "ota.degrp", "ota.degrn", "ota.degsn", "comsp", "comsn",
+              "INP", "INN", "FBP", "FBN", "VSS", "PH", "PHB", "VDD", "SUMP", "SUMN"],
+    "middle": ["VSS", "OUTP", "OUTN", "VCMX", "VCMS", "VDD", "SUMP", "SUMN", "DP", "DN",
+               "ota.foldp", "ota.foldn", "ota.ref", "ota.sense", "sensesum", "cascn", "sourcegate",
+               "cascp", "pref", "tail", "VDD"],
     "upper": ["VDD", "OUTP", "OUTN", "psbase", "srcp", "srcn", "pref", "cascp", "cascn",
               "cnbase"],
 }
@@ -302,13 +358,14 @@ LANES = {
 # Trunks are Metal3 columns left of the rows that join the lanes of one net. Nets of the
 # array and nets of the rows above it share a column.
 TRUNK_COLUMNS = [["OUTP"], ["OUTN"], ["VSS"], ["tail"], ["gmin.source", "VDD"],
-                 ["gmfb.source", "cascp"], ["INP", "cascn"], ["INN", "cnbase"], ["FBP", "pref"],
-                 ["FBN", "sourcegate"], ["OIP"], ["OIN"], ["OFP"], ["OFN"]]
+                 ["gmfb.source", "cascp"], ["ingatep", "cascn"], ["ingaten", "cnbase"],
+                 ["fbgatep", "pref"], ["fbgaten", "sourcegate"], ["OIP", "INP"], ["OIN", "INN"],
+                 ["OFP", "FBP"], ["OFN", "FBN"], ["PH"], ["PHB"]]
 TRUNKS = {net: [0.6 + k * LANE] for k, nets in enumerate(TRUNK_COLUMNS) for net in nets}
 TRUNKS["gmin.source"].append(XA + 5 * UNIT + FINGER_X + 1.2)
 TRUNKS["gmfb.source"].append(XA + 5 * UNIT + FINGER_X + 2.4)
-PORTS = ["INP", "INN", "FBP", "FBN", "OIP", "OIN", "OFP", "OFN", "SUMP", "SUMN", "OUTP", "OUTN",
-         "IBC", "VCMS", "VCMX", "VDD", "VSS"]
+PORTS = ["INP", "INN", "FBP", "FBN", "OIP", "OIN", "OFP", "OFN", "DP", "DN", "SUMP", "SUMN", "OUTP",
+         "OUTN", "PH", "PHB", "IBC", "VCMS", "VCMX", "VDD", "VSS"]
 
 
 # PLACEMENT
@@ -316,18 +373,17 @@ channels = {name: Channel(name, lanes) for name, lanes in LANES.items()}
 placed = []   # device, channel below, channel above
 
 
-def row(specs, y_bottom, facing, below, above, centres=None):
-    """Places groups of devices left to right, group k centred on centres[k] if given."""
+def row(specs, y_bottom, facing, below, above, centres=None, start=XA):
+    """Places groups of devices left to right from start, group k centred on centres[k] if given."""
     groups = [[]]
     for spec in specs:
         if spec is None:
             groups.append([])
         else:
             groups[-1].append(spec)
-    x_free, middles, devices = XA, [], []
+    x_free, middles, devices = start, [], []
     for k, group in enumerate(groups):
-        widths = [n * (w + 1.0) - 1.0 if kind == "rhigh" else n * (l + 0.38) + 0.3
-                  for _, kind, w, l, n, _ in group]
+        widths = [footprint(kind, w, l, n) for _, kind, w, l, n, _ in group]
         span = sum(widths) + GAP * (len(group) - 1)
         x = x_free if centres is None else max(x_free, centres[k] - span / 2)
         middles.append(x + span / 2)
@@ -355,6 +411,26 @@ def thick_oxide(devices):
     box("ThickGateOx", x0 - 0.62, y0 - 0.3, x1 + 0.62, y1 + 0.3)
 
 
+def island(devices, channel):
+    """NWell around PMOS switches, reaching over the VDD lane of the channel below that ties it."""
+    x0, y0, x1, y1 = extent(devices)
+    below, above = (BELOW, ABOVE) if devices[0].facing == "up" else (ABOVE, BELOW)
+    y_lane = channels[channel].lane_y("VDD")
+    assert y_lane < y0, "the tying channel lies below the switches"
+
+    # The far ends of 20 um fingers lie beyond the 20 um latch-up reach (LU.a) of the tie
+    # under the lane, so a vertical tie stands right of every quad, joined to it in Metal1.
+    ends = [a.x + a.width for a, b in zip(devices, devices[1:])
+            if b.x - a.x - a.width > GAP + 0.1]
+    for x in ends + [x1]:
+        y_strip = y0 + 0.3   # inside the row's ThickGateOx by more than TGO.a asks
+        place(pcell("ntap1", w="1u", l=f"{y1 - above - y_strip:.3f}u"), x + 1.0, y_strip)
+        box("Metal1", x + 1.08, y_lane, x + 1.92, y_strip + 0.5)
+        box("nBuLay", x + 0.76, y_lane, x + 2.24, y_strip + 0.5)   # one shape with the tie's
+    box("NWell", x0 - 1.0, y_lane - 1.2, x1 + 2.5, y1 - above + 0.62)
+    channels[channel].ties.append(("ntap1", "VDD", x0 - 0.5, x1 + 2.0))
+
+
 # pair array with its ring of dummies, and the tails beside rows 2 and 3
 y = channels["array0"].height
 array = []
@@ -380,26 +456,41 @@ for r in range(6):
 thick_oxide(array)
 x0, _, x1, _ = extent(array)
 for r in range(6):
-    channels[f"array{r}"].tie = ("ptap1", "VSS", x0, x1)
+    channels[f"array{r}"].ties = [("ptap1", "VSS", x0, x1)]
 
-# OTA, bias and CMFB rows
+# OTA, bias and CMFB rows, with choppers A and B right of the lower row and C right of the
+# upper one
 n_low, middles = row(N_LOW, y, "up", "array6", "lower")
-thick_oxide(n_low)
-channels["array6"].tie = ("ptap1", "VSS", XA, extent(n_low)[2])
+low_n, _ = row(CHOP_LOW_N, y, "up", "array6", "lower", start=extent(n_low)[2] + 3.0)
+low_p, _ = row(CHOP_LOW_P, y, "up", "array6", "lower", start=extent(low_n)[2] + 5.0)
+thick_oxide(n_low + low_n + low_p)
+island(low_p, "array6")
+channels["array6"].ties.append(("ptap1", "VSS", XA, extent(low_n)[2]))
 channels["lower"].y = y = extent(n_low)[3]
-channels["lower"].tie = ("ptap1", "VSS", XA, extent(n_low)[2])
 y += channels["lower"].height
 n_high, _ = row(N_HIGH, y, "up", "lower", "middle", centres=middles[1:])
-thick_oxide(n_high)
+x_trunk = extent(n_high)[2] + 1.8   # summing nodes, from chopper C's drains up to the OTA
+TRUNKS.update({"SUMP": [x_trunk], "SUMN": [x_trunk + LANE]})
+# C stands over B's NMOS and A's PMOS, whose gate nets repeat in the same order, so that the
+# gates of both rows meet on shared lane vias.
+assert low_n[4].x > x_trunk + LANE + 1.5, "chopper C reaches the summing-node trunks"
+high_n, _ = row(CHOP_HIGH_N, y, "down", "lower", "middle", start=low_n[4].x)
+high_p, _ = row(CHOP_HIGH_P, y, "down", "lower", "middle", start=low_p[0].x)
+thick_oxide(n_high + high_n + high_p)
+island(high_p, "lower")
+channels["lower"].ties.append(("ptap1", "VSS", XA, extent(low_n + high_n)[2]))
 channels["middle"].y = y = extent(n_high)[3]
-channels["middle"].tie = ("ptap1", "VSS", XA, extent(n_high)[2])
+channels["middle"].ties.append(("ptap1", "VSS", XA, extent(high_n)[2]))
 y += channels["middle"].height
 p_row, _ = row(P_ROW, y, "down", "middle", "upper")
 thick_oxide(p_row)
 channels["upper"].y = y = extent(p_row)[3]
-channels["upper"].tie = ("ntap1", "VDD", XA, extent(p_row)[2])
 px0, py0, px1, _ = extent(p_row)
-box("NWell", px0 - 1.0, py0 - 0.3, px1 + 1.0, channels["upper"].lane_y("VDD") + 1.2)
+# ties above and below, because fingers of 20 um reach beyond 20 um from either one (LU.a)
+for name in ("middle", "upper"):
+    channels[name].ties.append(("ntap1", "VDD", XA, px1))
+box("NWell", px0 - 1.0, channels["middle"].lane_y("VDD", from_above=True) - 1.2,
+    px1 + 1.0, channels["upper"].lane_y("VDD") + 1.2)
 y += channels["upper"].height
 row(RESISTORS, y, "down", "upper", None)
 
@@ -442,13 +533,18 @@ for tap, channel in cap_taps:
 
 # substrate and well ties under their supply lane
 for channel in channels.values():
-    if channel.tie:
-        kind, net, xa, xb = channel.tie
-        y_lane = channel.lane_y(net)
+    for kind, net, xa, xb in channel.ties:
+        y_lane = channel.lane_y(net, from_above=kind == "ntap1")   # a PMOS row stands above
         half = 0.39 if kind == "ptap1" else 0.5
         place(pcell(kind, w=f"{xb - xa:.3f}u", l=f"{2 * half:g}u"), xa, y_lane - half)
-        for k in range(int((xb - xa - 1.0) / 10) + 1):
-            via(xa + 0.5 + k * 10, y_lane, "Metal1", "Metal2", net)
+
+        # a tie via next to a lane via of the same lane would leave a Metal2 notch (M2.b)
+        taken = [x for name, y, x, _ in lane_vias if name == channel.name and y == y_lane]
+        spots = [xa + 0.5 + k * 10 for k in range(int((xb - xa - 1.0) / 10) + 1)]
+        spots = [x for x in spots if all(abs(x - other) >= 1.0 for other in taken)]
+        assert spots, f"no room for a tie via in channel {channel.name}"
+        for x in spots:
+            via(x, y_lane, "Metal1", "Metal2", net)
         channel.points.setdefault((net, y_lane), []).extend([xa + 0.35, xb - 0.35])
 
 # trunks
@@ -462,12 +558,15 @@ for net, xs in TRUNKS.items():
             channel.points[key].append(x)
 
 # Both pair sources get lanes of one length in every channel they share, because a
-# difference of 0.4 ohm in their wiring is already 5 uV of offset.
-for channel in channels.values():
-    sources = [key for key in channel.points if key[0] in ("gmin.source", "gmfb.source")]
-    span = [x for key in sources for x in channel.points[key]]
-    for key in sources:
-        channel.points[key] += [min(span), max(span)]
+# difference of 0.4 ohm in their wiring is already 5 uV of offset. Both sides of every
+# chopper do as well, so that their switches' charge meets equal wiring.
+for pair in (("gmin.source", "gmfb.source"), ("ingatep", "ingaten"), ("fbgatep", "fbgaten"),
+             ("INP", "INN"), ("FBP", "FBN"), ("DP", "DN"), ("SUMP", "SUMN"), ("PH", "PHB")):
+    for channel in channels.values():
+        keys = [key for key in channel.points if key[0] in pair]
+        span = [x for key in keys for x in channel.points[key]]
+        for key in keys:
+            channel.points[key] += [min(span), max(span)]
 
 # lanes
 for channel in channels.values():

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -30,6 +31,10 @@ WAVES = "agree_p32.dat"
 NGSPICE_ERROR = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
 INCLUDE = re.compile(r"\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 RAMP = re.compile(r"\s*\.param\s+tramp\s*=\s*(\S+)\s*$", re.IGNORECASE)
+CHOP_RISE = re.compile(r"\s*\.param\s+tchop\s*=\s*(\S+)\s*$", re.IGNORECASE)
+CHOP_RAMP = re.compile(r"\s*\.param\s+tchopramp\s*=\s*(\S+)\s*$", re.IGNORECASE)
+CHOP_LATENCY = 50  # falling edges from the one that takes CHOP to the chop clock's first edge
+CHOP = re.compile(r"\s*\.param\s+chop\s*=\s*\S+\s*$", re.IGNORECASE)
 EXPONENT = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 
 
@@ -49,10 +54,19 @@ def spice_number(word):
 
 
 # DECK PARTS
-def stimulus():
-    """modulator.inc with the circuit includes left out, since the netlist and the top level replace them."""
+def stimulus(chop=False):
+    """modulator.inc with the circuit includes left out, since the netlist and the top level replace them.
+
+    With chop, its CHOP parameter is set to 1.
+    """
     lines = []
-    for line in read_text(STIMULUS).splitlines():
+    text = read_text(STIMULUS)
+    if chop:
+        settings = [line for line in text.splitlines() if CHOP.match(line)]
+        if len(settings) != 1:
+            raise DataError(f"{STIMULUS}: expected one '.param chop', found {len(settings)}")
+        text = text.replace(settings[0], ".param chop=1")
+    for line in text.splitlines():
         match = INCLUDE.match(line)
         if not match:
             lines.append(line)
@@ -70,11 +84,27 @@ def top_level():
     return "\n".join(lines)
 
 
-def ramp_end():
-    values = [RAMP.match(line).group(1) for line in read_text(STIMULUS).splitlines() if RAMP.match(line)]
+def stimulus_value(pattern, name):
+    values = [pattern.match(line).group(1) for line in read_text(STIMULUS).splitlines() if pattern.match(line)]
     if len(values) != 1:
-        raise DataError(f"{STIMULUS}: expected one '.param tramp', found {len(values)}")
+        raise DataError(f"{STIMULUS}: expected one '.param {name}', found {len(values)}")
     return spice_number(values[0])
+
+
+def ramp_end():
+    return stimulus_value(RAMP, "tramp")
+
+
+def first_chop_cycle(fs):
+    """Cycle, counted from the first rising edge at the end of the ramp, whose falling edge
+    brings the first chop edge. CHOP is taken at the first falling edge after the middle of
+    its rise."""
+    ramp = ramp_end()
+    rise = stimulus_value(CHOP_RISE, "tchop") + stimulus_value(CHOP_RAMP, "tchopramp") / 2
+    taken = math.floor((rise - ramp) * fs - 0.5) + 1
+    if rise < ramp:
+        raise DataError(f"{STIMULUS}: CHOP rises at {rise:g} s, before the end of the ramp")
+    return taken + CHOP_LATENCY
 
 
 def analysis():
@@ -97,21 +127,22 @@ def analysis():
     return saves[0], transients[0], lets
 
 
-def write_deck(folder, header, netlist, vin=VIN):
+def write_deck(folder, header, netlist, vin=VIN, chop=False):
     for path in (header, netlist):
         if re.search(r"\s", str(path)):
             raise DataError(f"ngspice cannot include '{path}', the path contains white space")
     save, transient, lets = analysis()
     columns = " ".join(loop_figures.LOOP_COLUMNS)
     deck = "\n".join([
-        f"gumsigma agree: the loop at {vin * 1e3:g} mV from its supply ramp, for the model comparison",
+        f"gumsigma agree: the loop at {vin * 1e3:g} mV from its supply ramp{', chopped' if chop else ''}, "
+        "for the model comparison",
         "",
         f".include {header}",
         f".include {netlist}",
         "",
         top_level(),
         "",
-        stimulus(),
+        stimulus(chop),
         "",
         f".param vin={vin:g}",
         "",
@@ -166,12 +197,19 @@ def mean_error_pct(m_model, m_transistor, vref):
     return 100 * abs(m_model - m_transistor) * vref / FULL_SCALE
 
 
-def model_bits(folder, vin):
+def model_bits(folder, vin, chop=False, divide=None):
+    """The model's decisions from rest. With chop, the first chop edge comes where the chop
+    clock puts it after CHOP rises in the deck.
+    """
     # The loop deck has no noise sources, so the model runs noiseless too.
     try:
         parameters = characterise(folder)
     except Exception as error:
         raise DataError(f"block characterisation in {folder} failed: {error}") from None
+    if chop:
+        parameters = parameters.replace(chop=True, chop_first=first_chop_cycle(parameters.fs))
+        if divide is not None:
+            parameters = parameters.replace(chop_divide=divide)
     try:
         bits = simulate(parameters, vin, SETTLE + CYCLES + 1, noise=False).bits
     except Exception as error:
@@ -187,7 +225,10 @@ def environment(name):
 
 
 def measure(argv):
-    Parser(prog="agree").parse_args(argv)
+    parser = Parser(prog="agree")
+    parser.add_argument("--chop", action="store_true", help="CHOP high in the deck and the model")
+    parser.add_argument("--divide", type=int, help="the model's chop divider N (with --chop)")
+    args = parser.parse_args(argv)
     folder = environment("SIGNOFF_DIR")
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
@@ -195,11 +236,11 @@ def measure(argv):
     # MODEL
     # The block simulations take seconds and the loop transient ten minutes, so they run first
     # and a broken block fails early.
-    parameters, bits = model_bits(folder, VIN)
+    parameters, bits = model_bits(folder, VIN, args.chop, args.divide)
     m_model = model_mean(bits)
 
     # TRANSISTORS
-    write_deck(folder, header, netlist)
+    write_deck(folder, header, netlist, chop=args.chop)
     run_ngspice(folder)
     m_transistor = transistor_mean(Path(folder) / WAVES, ramp_end())
     return [

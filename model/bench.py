@@ -1,16 +1,24 @@
+import math
 import os
 import resource
 
 import numpy as np
 
-from model import characterise
+from model import characterise, sinc3
 from model.loop import simulate
 from model.spectrum import snr_db, thd_db
+from spicedata import DataError, Parser  # on the path through model.characterise
 
 SETTLE = 4096
 RECORD = 2 ** 17
 SIGNAL_BIN = 13  # 99.2 Hz at 1 MHz
 AMPLITUDE = 0.040
+
+# CHOPPED MODE AT DC
+# the record holds whole chop periods for N = 50 and 100 and whole words of the decimator
+DC_INPUT = 0.032
+DC_SETTLE = 4000
+DC_RECORD = 32000
 
 
 def sine(parameters, amplitude=AMPLITUDE, signal_bin=SIGNAL_BIN, record=RECORD):
@@ -31,18 +39,76 @@ def figures(parameters, seed=1, amplitude=AMPLITUDE):
     }
 
 
+# CHOP TONES
+def chop_pattern(values, divide, start, record):
+    """The mean of values over each chop period of the record, one value a cycle of the period."""
+    periods = record // divide
+    if periods < 2:
+        raise ValueError(f"a record of {record} cycles holds fewer than two chop periods of {divide}")
+    return np.asarray(values[start:start + periods * divide], dtype=float).reshape(periods, divide).mean(axis=0)
+
+
+def tone_amplitude(pattern):
+    """Amplitude of the fundamental of one period of a periodic pattern."""
+    return float(2 * np.abs(np.fft.rfft(pattern)[1]) / len(pattern))
+
+
+def word_tone(bits, divide):
+    """Peak of the decimated words' part that repeats with the chop period, mean removed, in full scales.
+
+    A chop period that divides the decimation repeats in every word and is nulled by the sinc3,
+    so this is exactly zero then.
+    """
+    words = sinc3.words(bits)[sinc3.ORDER:]  # the first words still hold the filter's start
+    period = math.lcm(sinc3.DECIMATION, divide) // sinc3.DECIMATION
+    count = len(words) // period
+    if count < 2:
+        raise ValueError(f"{len(words)} words hold fewer than two chop periods")
+    pattern = words[:count * period].reshape(count, period).mean(axis=0) / sinc3.FULL_SCALE
+    return float(np.max(np.abs(pattern - pattern.mean())))
+
+
+def chop_figures(parameters, seed=1, amplitude=AMPLITUDE):
+    """The figures of the plain mode for the chopped loop, and its gain error from gate charge,
+    X1 ripple and chop tone, read at DC over whole chop periods.
+    """
+    p = parameters
+    results = figures(p, seed, amplitude)
+    run = simulate(p, DC_INPUT, DC_SETTLE + DC_RECORD, noise=False)
+    uncharged = simulate(p.replace(gate_in=0.0, gate_fb=0.0), DC_INPUT, DC_SETTLE + DC_RECORD, noise=False)
+    window = slice(DC_SETTLE, DC_SETTLE + DC_RECORD)
+    bits = chop_pattern(run.bits, p.chop_divide, DC_SETTLE, DC_RECORD)
+    x1 = chop_pattern(run.x1, p.chop_divide, DC_SETTLE, DC_RECORD)
+    results.update({
+        "gain_error_pct": 100 * (np.mean(run.bits[window]) / np.mean(uncharged.bits[window]) - 1),
+        "x1_ripple_mv": 1e3 * float(np.ptp(x1)),
+        "chop_tone_bs_uv": 1e6 * p.vref * tone_amplitude(bits),
+        "chop_tone_words_uv": 1e6 * p.vref * word_tone(run.bits[window], p.chop_divide),
+        "chop_hz": p.fs / p.chop_divide,
+    })
+    return results
+
+
 def measure(argv):
+    parser = Parser(prog="model.bench")
+    parser.add_argument("--chop", action="store_true", help="CHOP high")
+    parser.add_argument("--divide", type=int, help="chop divider N (with --chop)")
+    args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
-    if argv or not folder:
-        raise characterise.DataError("takes no arguments and runs as a command bench, in SIGNOFF_DIR")
+    if not folder:
+        raise DataError("runs as a command bench, in SIGNOFF_DIR")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     report = {}
     parameters = characterise.characterise(folder, report)
+    if args.chop:
+        parameters = parameters.replace(chop=True)
+        if args.divide is not None:
+            parameters = parameters.replace(chop_divide=args.divide)
     parameters.to_json(os.path.join(folder, "parameters.json"))
     try:
-        results = figures(parameters, seed=seed)
+        results = chop_figures(parameters, seed=seed) if args.chop else figures(parameters, seed=seed)
     except ValueError as error:
-        raise characterise.DataError(f"the model run failed: {error}") from None
+        raise DataError(f"the model run failed: {error}") from None
 
     usage = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     return characterise.figures(parameters) + sorted(report.items()) + list(results.items()) + [("cpu_s", usage)]

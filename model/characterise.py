@@ -15,13 +15,14 @@ DECKS = Path(__file__).resolve().parent / "decks"
 sys.path.insert(0, str(ROOT / "bench" / "post"))
 
 from gm_residual import residual_pct  # noqa: E402
+from noise_density import fit_noise, split  # noqa: E402
 from spicedata import DataError, Table, about, check_operating_point, run  # noqa: E402
 
 from model.parameters import Parameters  # noqa: E402
 
 # BENCH
-# clock, reference and reference source resistance of the loop bench (bench/modulator.inc)
-BENCH = {"fs": 1e6, "vref": 0.05, "rs": 2.0}
+# clock, reference, reference source resistance and bridge arm of the loop bench (bench/modulator.inc)
+BENCH = {"fs": 1e6, "vref": 0.05, "rs": 2.0, "bridge_resistance": 2.5e3}
 
 # FIT SETTINGS
 PAIR_SPAN = 60e-3  # V
@@ -29,13 +30,14 @@ PAIR_ORDER = 7
 RESIDUAL_SPAN = 40e-3  # V, as gm_match
 CINT_FREQUENCY = 1e3  # Hz
 C2_FREQUENCY = 100e3  # Hz
-NOISE_BAND = (10.0, 10e3)  # Hz
+GATE_PHASE = 80.0  # deg, least phase of a gate admittance
+FULL_SCALE_INPUT = 0.04  # V, input of the noise deck's second run (alter vin dc=0.04)
+CORE_INSTANCE = "xdut"
 OPERATING_POINT_LIMIT_MV = 50
 THRESHOLD_RESOLUTION = 0.2e-3  # V
 SAMPLE_BEFORE_EDGE = 10e-9  # s, X2 is read this long before each rising clock edge
 LADDER_ERROR = 0.01  # largest relative error of the ladder's transfer function
 LADDER_IMPEDANCE_ERROR = 0.05
-NOISE_FIT_ERROR = 0.3
 
 NGSPICE_ERROR = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
 
@@ -160,8 +162,28 @@ def fit_pair(sweep, current, span=PAIR_SPAN, order=PAIR_ORDER):
     return [float(value) for value in coefficients]
 
 
+def fit_gate(frequency, voltage, current):
+    """Differential gate capacitance of a pair from the current into its P gate for 1 V across both gates."""
+    admittance = np.asarray(current) / np.asarray(voltage)
+    phase = np.degrees(np.angle(admittance))
+    if np.any(phase < GATE_PHASE) or np.any(phase > 180 - GATE_PHASE):
+        raise DataError(f"the gate admittance has a phase of {np.min(phase):.3g} to {np.max(phase):.3g} deg, "
+                        "not a capacitance")
+    return float(np.mean(admittance.imag / (2 * np.pi * np.asarray(frequency))))
+
+
+def gates(folder):
+    """Differential gate capacitance of the input pair and of the replica, from the AC runs of pairs.sp."""
+    values = []
+    for name in ("gate_in.dat", "gate_fb.dat"):
+        table = Table(str(Path(folder) / name), min_rows=1)
+        with about(table.path):
+            values.append(fit_gate(table.scale, table.complex("vgate"), table.complex("igate")))
+    return values
+
+
 def pairs(folder, setup, cpu=None, report=None):
-    simulate("pairs.sp", folder, setup, ["pair_in.dat", "pair_fb.dat"], cpu)
+    simulate("pairs.sp", folder, setup, ["pair_in.dat", "pair_fb.dat", "gate_in.dat", "gate_fb.dat"], cpu)
     table_in = Table(str(Path(folder) / "pair_in.dat"))
     table_fb = Table(str(Path(folder) / "pair_fb.dat"))
     with about(table_in.path):
@@ -386,33 +408,32 @@ def quantiser(folder, setup, cpu=None):
 
 
 # NOISE
-def fit_noise(frequency, density, band=NOISE_BAND):
-    """White floor (V^2/Hz) and flicker coefficient (V^2) of density^2 = white + flicker/f over band."""
-    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
-    if frequency.min() > band[0] * (1 + 1e-6) or frequency.max() < band[1] * (1 - 1e-6):
-        raise DataError(f"the spectrum covers {frequency.min():g} to {frequency.max():g} Hz, not {band[0]:g} to {band[1]:g} Hz")
-    if np.any(density <= 0):
-        raise DataError("the noise density must be positive")
-    inside = (frequency >= band[0] * (1 - 1e-6)) & (frequency <= band[1] * (1 + 1e-6))
-    power = density[inside] ** 2
-
-    # relative errors, so that the floor weighs as much as the flicker end
-    matrix = np.column_stack((1 / power, 1 / (frequency[inside] * power)))
-    (white, flicker), *_ = np.linalg.lstsq(matrix, np.ones(len(power)), rcond=None)
-    if not (white > 0 and flicker >= 0):
-        raise DataError(f"the fit gives a white floor of {white:g} V2/Hz and a flicker coefficient of {flicker:g} V2")
-    error = float(np.max(np.abs((white + flicker / frequency[inside]) / power - 1)))
-    if error > NOISE_FIT_ERROR:
-        raise DataError(f"white + flicker/f misses the density by {100 * error:.2g} % in power")
-    return float(white), float(flicker)
+def class_noise(raw, netlist, labels):
+    """White floor and flicker coefficient of each named class of the core's devices, input-referred."""
+    frequency, classes = split(str(raw), str(netlist), CORE_INSTANCE)
+    with about(raw):
+        return [fit_noise(frequency, np.sqrt(classes[label][0])) for label in labels]
 
 
 def noise(folder, setup, cpu=None):
-    simulate("noise.sp", folder, setup, ["noise_op.txt", "noise.dat"], cpu)
-    check_operating_point(str(Path(folder) / "noise_op.txt"), OPERATING_POINT_LIMIT_MV)
-    table = Table(str(Path(folder) / "noise.dat"))
+    """The total white floor and flicker coefficient, the same apart for the chopped and unchopped
+    devices, and the tails' gain noise, from the noise deck at zero and at full scale.
+    """
+    folder = Path(folder)
+    simulate("noise.sp", folder, setup,
+             ["noise_op.txt", "noise.dat", "noise.raw", "noise_full_op.txt", "noise_full.raw"], cpu)
+    check_operating_point(str(folder / "noise_op.txt"), OPERATING_POINT_LIMIT_MV)
+    check_operating_point(str(folder / "noise_full_op.txt"), OPERATING_POINT_LIMIT_MV)
+    table = Table(str(folder / "noise.dat"))
     with about(table.path):
-        return fit_noise(table.increasing_scale(), table.real("inoise_spectrum"))
+        white, flicker = fit_noise(table.increasing_scale(), table.real("inoise_spectrum"))
+
+    chopped, unchopped = class_noise(folder / "noise.raw", setup.netlist, ("chopped", "unchopped"))
+    (_, tail), = class_noise(folder / "noise_full.raw", setup.netlist, ("tail",))
+    return white, flicker, {
+        "noise_chopped_white": chopped[0], "noise_chopped_flicker": chopped[1],
+        "noise_unchopped_white": unchopped[0], "noise_unchopped_flicker": unchopped[1],
+        "noise_gain_flicker": tail / FULL_SCALE_INPUT ** 2}
 
 
 # ALL BLOCKS
@@ -429,11 +450,12 @@ def characterise(folder, report=None):
     details = {}
 
     pair_in, pair_fb = pairs(folder, setup, cpu, details)
+    gate_in, gate_fb = gates(folder)
     ota_gain, sum_conductance, cint = first_integrator(folder, setup, cpu)
     gm2, idac, g2, c2 = second_integrator(folder, setup, cpu)
     r1, c1, r2, c2f, filter_gain = reconstruction_filter(folder, setup, cpu)
     quantiser_offset, quantiser_delay = quantiser(folder, setup, cpu)
-    noise_white, noise_flicker = noise(folder, setup, cpu)
+    noise_white, noise_flicker, noise_split = noise(folder, setup, cpu)
 
     if report is not None:
         report.update(details)
@@ -446,7 +468,8 @@ def characterise(folder, report=None):
         r1=r1, c1=c1, r2=r2, c2f=c2f, filter_gain=filter_gain,
         quantiser_offset=quantiser_offset, quantiser_delay=quantiser_delay,
         noise_white=noise_white, noise_flicker=noise_flicker,
-        corner=setup.corner, seed=setup.seed)
+        corner=setup.corner, seed=setup.seed,
+        gate_in=gate_in, gate_fb=gate_fb, **noise_split)
 
 
 def figures(parameters):
@@ -454,7 +477,7 @@ def figures(parameters):
     result = []
     for field in dataclasses.fields(parameters):
         value = getattr(parameters, field.name)
-        if isinstance(value, str):
+        if isinstance(value, str) or value is None:
             continue
         if isinstance(value, list):
             result += [(f"{field.name}_{order}", coefficient) for order, coefficient in enumerate(value)]

@@ -47,6 +47,24 @@ class Parameters:
     corner: str = "design"
     seed: int = 0
 
+    # CHOPPED MODE
+    chop: bool = False          # CHOP high
+    chop_divide: int = 100      # N, clock cycles a chop period
+    chop_first: int | None = None   # cycle after whose falling clock edge the sign first turns; N/2 when None
+    chop_delay: float = 2e-9    # falling clock edge to chop edge, s
+    gate_in: float = 0.0        # differential gate capacitance of the input pair, F
+    gate_fb: float = 0.0        # the same for the replica
+    bridge_resistance: float = 2.5e3    # bridge source, each side, ohm
+
+    # NOISE OF THE CHOPPED MODE
+    # The chopped part (pairs, summing-node sources) enters inside the choppers, the unchopped
+    # part ahead of chopper A. The tails' flicker scales the pairs' current, so it is a gain noise.
+    noise_chopped_white: float = 0.0        # V^2/Hz
+    noise_chopped_flicker: float = 0.0      # V^2
+    noise_unchopped_white: float = 0.0      # V^2/Hz
+    noise_unchopped_flicker: float = 0.0    # V^2
+    noise_gain_flicker: float = 0.0         # both tails as one relative gain noise, density noise_gain_flicker/f in 1/Hz
+
     def replace(self, **changes):
         return dataclasses.replace(self, **changes)
 

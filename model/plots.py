@@ -17,19 +17,21 @@ AMPLITUDES = [0.005, 0.010, 0.020, 0.030, 0.035, 0.040, 0.045]  # V
 
 
 def spectrum_plot(parameters, path, seed):
-    run = simulate(parameters, sine(parameters), SETTLE + RECORD, seed=seed)
-    spectrum = power_spectrum(run.bits[SETTLE:])
-    frequency = np.arange(spectrum.size) * parameters.fs / RECORD
-    level = 10 * np.log10(spectrum / np.max(spectrum) + 1e-30)
-
-    figure, axes = plt.subplots(figsize=(6.4, 3.6))
-    axes.semilogx(frequency[1:], level[1:], linewidth=0.6)
-    axes.set_xlim(5, parameters.fs / 2)
-    axes.set_ylim(-160, 5)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("dB below the 40 mV tone")
-    axes.set_title(f"model, {parameters.corner}: 40 mV at 99.2 Hz, 2^17 cycles, Blackman-Harris", fontsize=9)
-    axes.grid(True, which="both", linewidth=0.3)
+    """Plain and chopped output spectra side by side, both with the input-referred noise."""
+    figure, panels = plt.subplots(1, 2, figsize=(9.6, 3.6), sharey=True)
+    for axes, chop, mode in ((panels[0], False, "plain"), (panels[1], True, f"chopped, N = {parameters.chop_divide}")):
+        run = simulate(parameters.replace(chop=chop), sine(parameters), SETTLE + RECORD, seed=seed)
+        spectrum = power_spectrum(run.bits[SETTLE:])
+        frequency = np.arange(spectrum.size) * parameters.fs / RECORD
+        level = 10 * np.log10(spectrum / np.max(spectrum) + 1e-30)
+        axes.semilogx(frequency[1:], level[1:], linewidth=0.6)
+        axes.set_xlim(5, parameters.fs / 2)
+        axes.set_ylim(-160, 5)
+        axes.set_xlabel("frequency (Hz)")
+        axes.set_title(f"{mode}, with input-referred noise", fontsize=9)
+        axes.grid(True, which="both", linewidth=0.3)
+    panels[0].set_ylabel("dB below the 40 mV tone")
+    figure.suptitle(f"model, {parameters.corner}: 40 mV at 99.2 Hz, 2^17 cycles, Blackman-Harris", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     plt.close(figure)

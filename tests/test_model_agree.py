@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -36,12 +37,67 @@ def test_deck_includes_corner_and_stimulus(tmp_path):
     assert "rbp bridgep inp 2.5k" in lines and "rbn bridgen inn 2.5k" in lines
     assert "rclk clks clk 200" in lines
     assert any(line.startswith("vclkmark clkmark 0 pulse(") for line in lines)
-    assert ".options method=trap reltol=1e-4" in lines
-    assert "tran 20n 256.5u uic" in lines
-    assert "xdut inp inn refp refn ibias clk bs vdd 0 gumsigma" in lines
+    assert ".options method=trap reltol=1e-3" in lines
+    assert "tran 20n 256.5u 0 40n uic" in lines
+    assert any(re.fullmatch(r"xdut inp inn refp refn ibias clk (chop )?bs vdd 0 gumsigma", line) for line in lines)
     assert [line.split()[0] for line in lines if line.lower().startswith(".subckt")] == [".subckt"]
     assert "let outp = v(xdut.x1p)" in lines
     assert f"wrdata {agree.WAVES} vdd clk bs outp outn x2p x2n sump sumn" in lines
+
+
+# CHOPPED MODE
+def chopped_stimulus(tmp_path, monkeypatch, settings):
+    stimulus = tmp_path / "modulator.inc"
+    text = (ROOT / "bench" / "modulator.inc").read_text().replace(".param chop=0\n", "")
+    stimulus.write_text(text.replace(".param tramp=5u", ".param tramp=5u\n" + settings))
+    monkeypatch.setattr(agree, "STIMULUS", stimulus)
+
+
+def test_chopped_deck_sets_chop(tmp_path, monkeypatch):
+    chopped_stimulus(tmp_path, monkeypatch, ".param chop=0")
+    lines = agree.write_deck(tmp_path, HEADER, NETLIST, chop=True).read_text().splitlines()
+    assert ".param chop=1" in lines and ".param chop=0" not in lines
+    assert "chopped" in lines[0]
+    plain = agree.write_deck(tmp_path, HEADER, NETLIST).read_text().splitlines()
+    assert ".param chop=0" in plain and ".param chop=1" not in plain
+
+
+@pytest.mark.parametrize("settings, count", [("", 0), (".param chop=0\n.param chop = 0", 2)])
+def test_chopped_deck_needs_one_chop_parameter(tmp_path, monkeypatch, settings, count):
+    chopped_stimulus(tmp_path, monkeypatch, settings)
+    with pytest.raises(DataError, match=f"expected one '.param chop', found {count}"):
+        agree.write_deck(tmp_path, HEADER, NETLIST, chop=True)
+
+
+@pytest.mark.parametrize("rise, first", [("4.9u", 50), ("5.1u", 51), ("6.75u", 52), ("7u", 53)])
+def test_first_chop_edge_follows_chop_rise(tmp_path, monkeypatch, rise, first):
+    chopped_stimulus(tmp_path, monkeypatch, "")
+    stimulus = tmp_path / "modulator.inc"
+    stimulus.write_text(re.sub(r"\.param tchop=\S+", f".param tchop={rise}", stimulus.read_text()))
+    assert agree.first_chop_cycle(1e6) == first
+
+
+def test_chop_rise_before_the_ramp_end_fails(tmp_path, monkeypatch):
+    chopped_stimulus(tmp_path, monkeypatch, "")
+    stimulus = tmp_path / "modulator.inc"
+    stimulus.write_text(re.sub(r"\.param tchop=\S+", ".param tchop=2u", stimulus.read_text()))  # middle at 2.5 us
+    with pytest.raises(DataError, match="before the end of the ramp"):
+        agree.first_chop_cycle(1e6)
+
+
+def test_chopped_model_runs_from_the_first_cycle(monkeypatch):
+    calls = []
+
+    class Run:
+        bits = decisions(10)
+
+    monkeypatch.setattr(agree, "characterise", lambda folder: design())
+    monkeypatch.setattr(agree, "simulate", lambda *args, **options: calls.append((args, options)) or Run())
+    agree.model_bits("/run", 0.032, chop=True, divide=100)
+    agree.model_bits("/run", 0.032)
+    (chopped, _, cycles), options = calls[0]
+    assert (chopped.chop, chopped.chop_divide, chopped.chop_first, cycles, options) == (True, 100, 52, 251, {"noise": False})
+    assert not calls[1][0][0].chop
 
 
 def test_deck_refuses_a_path_with_spaces(tmp_path):
@@ -91,7 +147,7 @@ def test_figures(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", NETLIST)
     monkeypatch.setattr(agree, "run_ngspice", lambda folder: write_loop(tmp_path / agree.WAVES, sampled(transistor)))
     monkeypatch.setattr(agree, "ramp_end", lambda: RAMP_END)
-    monkeypatch.setattr(agree, "model_bits", lambda folder, vin: (design().replace(vref=0.04), model))
+    monkeypatch.setattr(agree, "model_bits", lambda folder, vin, *chop: (design().replace(vref=0.04), model))
 
     figures = dict(agree.measure([]))
     assert (tmp_path / agree.DECK).exists()
@@ -144,7 +200,7 @@ STAND_IN_MODEL = """
 import sys
 from model import agree
 from model.parameters import design
-agree.model_bits = lambda folder, vin: (design(), [1] * 251)
+agree.model_bits = lambda folder, vin, *chop: (design(), [1] * 251)
 sys.argv[0] = agree.__file__
 agree.run(agree.measure)
 """

@@ -10,6 +10,7 @@ import pytest
 from conftest import CASES, ROOT, write_table
 from model import characterise
 from model.characterise import DataError, SimulationError, Setup
+from test_post_noise import write_raw
 
 VDD = 3.3
 PERIOD = 1e-6
@@ -37,6 +38,33 @@ def test_pair_coefficients(order):
 def test_pair_sweep_too_short():
     with pytest.raises(DataError, match="does not reach"):
         characterise.fit_pair(*pair_sweep(limit=0.04))
+
+
+# GATE CAPACITANCE
+GATE_FREQUENCY = np.array([100e3])
+
+
+def gate_run(capacitance, conductance=0.0):
+    """1 V across the gates less the drop on the sources, and the current into the P gate."""
+    admittance = conductance + 2j * np.pi * GATE_FREQUENCY * capacitance
+    voltage = 1 / (1 + 2 * 2.5e3 * admittance)
+    return voltage, admittance * voltage
+
+
+@pytest.mark.parametrize("capacitance", [2.82e-12, 5.6e-12])
+def test_gate_capacitance(capacitance):
+    assert characterise.fit_gate(GATE_FREQUENCY, *gate_run(capacitance, 1e-9)) == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_resistive_gate_fails():
+    with pytest.raises(DataError, match="not a capacitance"):
+        characterise.fit_gate(GATE_FREQUENCY, *gate_run(2.82e-12, 1e-5))
+
+
+def test_gate_current_of_the_wrong_sign_fails():
+    voltage, current = gate_run(2.82e-12)
+    with pytest.raises(DataError, match="not a capacitance"):
+        characterise.fit_gate(GATE_FREQUENCY, voltage, -current)
 
 
 def test_pair_falling_current():
@@ -189,6 +217,25 @@ def test_quantiser_unresolved():
 
 # NOISE
 WHITE, FLICKER = 1.7e-15, 1.4e-12
+GATE_IN, GATE_FB = 2.82e-12, 2.79e-12
+
+# input-referred white floor and flicker coefficient of each class of the extracted test core
+CLASS_NOISE = {"chopped": (7e-16, 1.3e-12), "unchopped": (1e-15, 2e-16)}
+TAIL_NOISE = (8e-18, 4.5e-13)  # at the full-scale input
+NOISE_FREQUENCY = np.logspace(1, 4, 31)
+
+
+def write_classes(path, classes):
+    """A noise plot whose devices of the extracted test core give the classes' white and flicker noise."""
+    gain = 40.0
+    names, columns = ["frequency", "inoise_spectrum", "onoise_spectrum"], []
+    total = np.zeros(NOISE_FREQUENCY.size)
+    for device, (white, flicker) in zip(("x0", "x12", "x4"), classes):
+        power = gain ** 2 * (white + flicker / NOISE_FREQUENCY)
+        names += [f"onoise_n.xdut.{device}.nsg13_hv_nmos", f"onoise_n.xdut.{device}.nsg13_hv_nmos_flicker"]
+        columns += [np.sqrt(power), gain * np.sqrt(flicker / NOISE_FREQUENCY)]
+        total += power
+    write_raw(path, names, [NOISE_FREQUENCY, np.sqrt(total) / gain, np.sqrt(total)] + columns)
 
 
 def test_noise():
@@ -240,6 +287,14 @@ def write_outputs(folder):
 
     frequency = np.logspace(1, 4, 31)
     write_table(folder / "noise.dat", ["frequency", "inoise_spectrum"], [frequency, np.sqrt(WHITE + FLICKER / frequency)])
+    write_classes(folder / "noise.raw", [CLASS_NOISE["chopped"], CLASS_NOISE["unchopped"], (1e-30, 1e-30)])
+    write_classes(folder / "noise_full.raw", [CLASS_NOISE["chopped"], CLASS_NOISE["unchopped"], TAIL_NOISE])
+    (folder / "noise_full_op.txt").write_text("x1_mv = -1.2\n")
+
+    for name, capacitance in (("gate_in.dat", GATE_IN), ("gate_fb.dat", GATE_FB)):
+        voltage, current = gate_run(capacitance)
+        write_table(folder / name, ["frequency", "vgate", "vgate", "igate", "igate"],
+                    [GATE_FREQUENCY, voltage.real, voltage.imag, current.real, current.imag])
 
 
 def environment(tmp_path, seed="4"):
@@ -247,7 +302,7 @@ def environment(tmp_path, seed="4"):
     userinit.mkdir(exist_ok=True)
     (userinit / ".spiceinit").write_text("set num_threads=1\n")
     return {"SIGNOFF_HEADER": str(CASES / "characterise_header.spice"),
-            "SIGNOFF_NETLIST": str(CASES / "characterise_netlist.spice"),
+            "SIGNOFF_NETLIST": str(CASES / "noise_core_extracted.spice"),
             "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "slow_cold", "SIGNOFF_SEED": seed,
             "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "-40", "SIGNOFF_VCM": "1.4",
             "SPICE_USERINIT_DIR": str(userinit)}
@@ -279,13 +334,23 @@ def test_every_block(synthetic):
     assert (parameters.noise_white, parameters.noise_flicker) == pytest.approx((WHITE, FLICKER), rel=1e-6)
     assert (parameters.corner, parameters.seed) == ("slow_cold", 4)
 
+    # CHOPPED MODE
+    assert (parameters.gate_in, parameters.gate_fb) == pytest.approx((GATE_IN, GATE_FB), rel=1e-9)
+    assert parameters.bridge_resistance == 2.5e3
+    assert (parameters.noise_chopped_white, parameters.noise_chopped_flicker) == \
+        pytest.approx(CLASS_NOISE["chopped"], rel=1e-6)
+    assert (parameters.noise_unchopped_white, parameters.noise_unchopped_flicker) == \
+        pytest.approx(CLASS_NOISE["unchopped"], rel=1e-6)
+    assert parameters.noise_gain_flicker == pytest.approx(TAIL_NOISE[1] / 0.04 ** 2, rel=1e-6)
+    assert not parameters.chop
+
     assert report["residual_pct"] == pytest.approx(0, abs=1e-9)
 
 
 @pytest.mark.parametrize("case, message", [("empty.dat", "is empty"), ("garbled.dat", "not a number"),
                                            ("ragged.dat", "values for"), (None, "cannot read")])
-@pytest.mark.parametrize("output", ["pair_fb.dat", "int1.dat", "int2_ac.dat", "dac_filter.dat",
-                                    "quantiser.dat", "noise.dat"])
+@pytest.mark.parametrize("output", ["pair_fb.dat", "gate_in.dat", "gate_fb.dat", "int1.dat", "int2_ac.dat",
+                                    "dac_filter.dat", "quantiser.dat", "noise.dat"])
 def test_bad_output(synthetic, output, case, message):
     path = synthetic / output
     path.unlink()
@@ -296,9 +361,29 @@ def test_bad_output(synthetic, output, case, message):
     assert output in str(error.value)
 
 
-def test_off_balance(synthetic):
-    (synthetic / "noise_op.txt").write_text("x1_mv = 73\n")
+@pytest.mark.parametrize("name", ["noise_op.txt", "noise_full_op.txt"])
+def test_off_balance(synthetic, name):
+    (synthetic / name).write_text("x1_mv = 73\n")
     with pytest.raises(DataError, match="not at its operating point"):
+        characterise.characterise(synthetic)
+
+
+@pytest.mark.parametrize("output", ["noise.raw", "noise_full.raw"])
+@pytest.mark.parametrize("case, message", [("noise_excerpt.raw", "x41.nsg13_hv_nmos belongs to no device"),
+                                           ("empty.dat", "is empty"), (None, "cannot read")])
+def test_bad_noise_breakdown(synthetic, output, case, message):
+    path = synthetic / output
+    path.unlink()
+    if case:
+        shutil.copy(CASES / case, path)
+    with pytest.raises(DataError, match=message) as error:
+        characterise.characterise(synthetic)
+    assert output in str(error.value)
+
+
+def test_noise_of_a_netlist_without_tails(synthetic, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "noise_core_tailless.spice"))
+    with pytest.raises(DataError, match="no tail device"):
         characterise.characterise(synthetic)
 
 
@@ -326,10 +411,17 @@ def test_environment_fault(tmp_path, name, value, message):
 def test_bench_values_match_loop_bench():
     text = (ROOT / "bench" / "modulator.inc").read_text()
     assert re.search(r"^vclk .* 1u\)$", text, re.MULTILINE)
-    assert re.search(r"^vrp refsp 0 \{vcm\+0\.025\}$", text, re.MULTILINE)
-    assert re.search(r"^vrn refsn 0 \{vcm-0\.025\}$", text, re.MULTILINE)
+    assert re.search(r"^vrp refsp 0 pwl\(0 0 \{tramp\} \{vcm\+0\.025\}\)$", text, re.MULTILINE)
+    assert re.search(r"^vrn refsn 0 pwl\(0 0 \{tramp\} \{vcm-0\.025\}\)$", text, re.MULTILINE)
     assert re.search(r"^rrp refsp refp 2$", text, re.MULTILINE)
-    assert characterise.BENCH == {"fs": 1e6, "vref": 0.05, "rs": 2.0}
+    assert re.search(r"^rbp bridgep inp 2\.5k$", text, re.MULTILINE)
+    assert characterise.BENCH == {"fs": 1e6, "vref": 0.05, "rs": 2.0, "bridge_resistance": 2.5e3}
+
+
+def test_noise_deck_full_scale_matches():
+    text = (ROOT / "model" / "decks" / "noise.sp").read_text()
+    assert f"alter vin dc={characterise.FULL_SCALE_INPUT:g}" in text
+    assert f"alter vshift dc={characterise.FULL_SCALE_INPUT:g}" in text
 
 
 def test_figures():
@@ -339,8 +431,8 @@ def test_figures():
         quantiser_offset=1e-4, quantiser_delay=1e-9, noise_white=1e-15, noise_flicker=1e-12, corner="typical", seed=3)
     names = [name for name, _ in characterise.figures(parameters)]
     assert names[3:19] == [f"pair_in_{k}" for k in range(8)] + [f"pair_fb_{k}" for k in range(8)]
-    assert "corner" not in names and names[-1] == "seed"
-    assert len(names) == 3 + 16 + 3 + 4 + 5 + 2 + 2 + 1
+    assert "corner" not in names and "chop_first" not in names and names[names.index("seed") + 1] == "chop"
+    assert len(names) == 3 + 16 + 3 + 4 + 5 + 2 + 2 + 1 + 6 + 5
 
 
 # NGSPICE

@@ -37,16 +37,16 @@ ebs bs half error2low 0 1
 ebsb bsb half error2low 0 -1
 
 * CORE, CINT AND LOAD
-xdut inp inn fbp fbn sump sumn sumn sump sump sumn x1p x1n ibc vcms vcmx vdd 0 core
+xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn x1p x1n vdd 0 ibc vcms vcmx vdd 0 core
 xcint sump sumn x1p x1n 0 cint
 xint2 x1p x1n x2p x2n bs bsb ibi vcmx vdd 0 int2
 cw2p x2p 0 50f
 cw2n x2n 0 50f
 
-* DIFFERENTIAL CURRENT AT THE SUMMING NODES
-* 0.5 A drawn from SUMP and 0.5 A fed into SUMN, so the difference is 1 A as for i_in
-isump sump 0 dc 0 ac 0.5
-isumn 0 sumn dc 0 ac 0.5
+* DIFFERENTIAL CURRENT AT NODE D
+* 0.5 A drawn from DP and 0.5 A fed into DN, so the difference is 1 A as for i_in
+idp dp 0 dc 0 ac 0.5
+idn 0 dn dc 0 ac 0.5
 
 .control
 set wr_singlescale

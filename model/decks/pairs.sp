@@ -11,10 +11,11 @@ vcmx vcmx 0 {0.5*vdd}
 
 * DIFFERENTIAL INPUTS
 * Each pair has its own swept source, split about vcm through the bridge arm and the
-* reconstruction filter's series resistance. The other pair rests at zero.
+* reconstruction filter's series resistance. The other pair rests at zero. The AC drive
+* gives each pair's differential gate capacitance.
 vcm cm 0 {vcm}
-vin vin 0 0
-vfb vfb 0 0
+vin vin 0 dc 0 ac 1
+vfb vfb 0 dc 0 ac 0
 einp inps cm vin 0 0.5
 einn inns cm vin 0 -0.5
 efbp fbps cm vfb 0 0.5
@@ -25,10 +26,10 @@ rfbp fbps fbp 30k
 rfbn fbns fbn 30k
 
 * CROSSED DRAINS
-voip sump oip 0
-voin sumn oin 0
-vofp sumn ofp 0
-vofn sump ofn 0
+voip dp oip 0
+voin dn oin 0
+vofp dn ofp 0
+vofn dp ofn 0
 
 * SUMMING-NODE SERVO
 * 1 A/V of differential current holds SUMP - SUMN at zero and leaves the common mode to the core's CMFB
@@ -38,8 +39,9 @@ gservo sump sumn sump sumn 1
 voutp vcmx outp 0
 voutn vcmx outn 0
 
-* The core is the only instance, so that a mismatch sample draws as in gm_match.
-xdut inp inn fbp fbn oip oin ofp ofn sump sumn outp outn ibc vcms vcmx vdd 0 core
+* The core is the only instance, so that a mismatch sample draws as in gm_match. PH high holds
+* every chopper straight.
+xdut inp inn fbp fbn oip oin ofp ofn dp dn sump sumn outp outn vdd 0 ibc vcms vcmx vdd 0 core
 
 .control
 set wr_singlescale
@@ -50,6 +52,19 @@ wrdata pair_in.dat iin
 dc vfb -0.06 0.06 0.001
 let ifb = i(vofp)-i(vofn)
 wrdata pair_fb.dat ifb
+
+* GATE CAPACITANCE
+* 1 V across one pair's gates at a time; the gate current is that of the splitting sources
+ac lin 1 100k 100k
+let vgate = v(inp)-v(inn)
+let igate = (i(einn)-i(einp))/2
+wrdata gate_in.dat vgate igate
+alter vin acmag=0
+alter vfb acmag=1
+ac lin 1 100k 100k
+let vgate = v(fbp)-v(fbn)
+let igate = (i(efbn)-i(efbp))/2
+wrdata gate_fb.dat vgate igate
 .endc
 
 .end

@@ -11,24 +11,31 @@ and cap_cmim, so its distortion cancels that of the input pair. The filter's pol
 the outer loop, while the inner loop around the second integrator is a first-order modulator
 that keeps them out of the noise shaping.
 
-The core, both pairs and the first-integrator OTA with its CMFBs, is drawn by
-`layout/core.py` in 84,701 um2 (258.2 x 328.0 um). The four pair devices sit as four fingers
-each in a 4 x 4 common-centroid array with a ring of dummies, and every bench that holds the
-core simulates its extraction. The other blocks are schematics.
+A static input CHOP selects a chopped mode. With CHOP high, three choppers swap the input
+pair's gates (A), the replica's gates (B) and the summing nodes between the pair drains and the
+OTA (C) every 50 clock cycles, so the pairs' and the summing-node sources' offset and flicker
+noise move to f_ch = 10 kHz. A chop clock divides CLK by N = 100 and holds every chopper
+straight while CHOP is low, so the plain modulator is unchanged then.
+
+The core, both pairs with their choppers and the first-integrator OTA with its CMFBs, is drawn
+by `layout/core.py` in 98,708 um2 (260.0 x 379.6 um). The four pair devices sit as four
+fingers each in a 4 x 4 common-centroid array with a ring of dummies, and every bench that
+holds the core simulates its extraction. The other blocks are schematics.
 
 A Python model of the loop equations (`model/`) takes its parameters from block simulations at
-each corner and gives the THD and SNR that a transient on transistors can't reach. A sinc3
-decimator (`rtl/sinc3.sv`, decimation 250, 25-bit words at 4 kS/s) goes with the modulator as
-RTL for the 1.2 V core domain, through the OpenROAD flow for ihp-sg13g2. The datasheet is
-`doc/datasheet.rst`.
+each corner and gives the THD and SNR that a transient on transistors can't reach, in both
+modes. A sinc3 decimator (`rtl/sinc3.sv`, decimation 250, 25-bit words at 4 kS/s) goes with
+the modulator as RTL for the 1.2 V core domain, through the OpenROAD flow for ihp-sg13g2. The
+datasheet is `doc/datasheet.rst`.
 
 ```
-              SUMP/SUMN (virtual ground)
- INP/INN --> gm_in -->--+--------> int1 OTA + Cint --X1--> int2 (Gm2, C2) --X2--> quantiser --> BS
-                        |                                    ^ IDAC                ^ CLK        |
- FBP/FBN --> gm_fb -->--+ (crossed)                          +-------- BS ---------+------------+
-    ^                                                                                           |
-    +---- dac_filter: switches to REFP/REFN, two RC sections of rhigh and cap_cmim <---- BS ----+
+                 chopper C             SUMP/SUMN (virtual ground)
+ INP/INN -> A -> gm_in ->-+-- D --> C --------> int1 OTA + Cint --X1--> int2 (Gm2, C2) --X2--> quantiser --> BS
+                          |                                             ^ IDAC                ^ CLK        |
+ FBP/FBN -> B -> gm_fb ->-+ (crossed)                                   +-------- BS ---------+------------+
+    ^                                                                                                      |
+    +---- dac_filter: switches to REFP/REFN, two RC sections of rhigh and cap_cmim <------------- BS -------+
+ CLK, CHOP --> chop_clock (divide by 100, held while CHOP is low) --> PH, PHB to choppers A, B and C
  IBIAS --> bias --> one reference current into each block, common-mode references VCMS, VCMX
 ```
 
@@ -128,6 +135,9 @@ Other targets:
 | `make flow` | Takes the decimator through the OpenROAD flow for ihp-sg13g2 and reads its slack and violations (build/flow, about 7 CPU-minutes). |
 | `make gm-residual` | Sweeps the extracted pairs at typical with the 20 mismatch samples and writes `doc/gm_residual.png`. |
 | `make layout`, `make layout-png` | Write the core's GDS, and also render `doc/core_layout.png`. |
+| `make chopped-corners` | Runs the loop bench with CHOP high at slow_cold and fast_hot, which CI leaves out (build/chopped/corners). |
+| `make chopped-offset` | Runs 2600 cycles of the modulator at 0 V with CHOP high and reads the residual offset through the sinc3 decimator (build/chopped/offset). |
+| `make chop-start` | Runs the modulator at +32 mV with CHOP rising after 250 cycles and writes `doc/chop_start.png`. |
 
 The committed `doc/loop_typical.png` is from one `make run` at typical with +32 mV on the
 extracted core (mean 0.6396, 31.98 mV read back, 0.800 mW), and the model plots from
@@ -141,6 +151,7 @@ extracted core (mean 0.6396, 31.98 mV read back, 0.800 mW), and the model plots 
 | REFP, REFN | in | reference pair, 50 mV apart and centred on the bridge common mode, from at most 2 ohm including wiring |
 | IBIAS | in | 10 uA sunk from a PMOS diode to VDD |
 | CLK | in | 1 MHz clock, 0 to VDD |
+| CHOP | in | static mode input: low for the plain modulator, high for the chopped one. It must stay low while the supply ramps and for two clock cycles after; the first chop edge comes 50 falling clock edges after the one that takes it |
 | BS | out | bitstream, high for a positive input; it changes on the falling clock edge |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
