@@ -9,9 +9,8 @@ MODEL := build/model
 GM := build/gm_match
 LOGIC := build/logic
 FLOW := build/flow
-CHOPPED := build/chopped
 
-.PHONY: run test signoff layout layout-png clean logic flow model gm-residual chopped-corners chopped-offset chop-start
+.PHONY: run test signoff layout layout-png clean logic flow model gm-residual
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -36,21 +35,6 @@ model: $(VENV)/ready layout
 gm-residual: $(VENV)/ready layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gumsigma.toml gm_match --corner typical --out $(GM)
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 bench/post/plot_gm_residual.py $(GM) doc/gm_residual.png
-
-# CHOPPED MODE
-# the loop bench with CHOP high at slow_cold and fast_hot, which CI leaves out
-chopped-corners: $(VENV)/ready layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gumsigma.toml loop --corner slow_cold,fast_hot --at chop=1 --out $(CHOPPED)/corners
-
-# residual offset: 2600 cycles at 0 V with CHOP high, read through the sinc3 decimator
-chopped-offset: $(VENV)/ready layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gumsigma.toml chop_offset --corner typical --out $(CHOPPED)/offset
-
-# CHOP rising while the loop runs at +32 mV, and its picture in doc/
-chop-start: $(VENV)/ready layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/gumsigma.toml chop_start --corner typical --out $(CHOPPED)/start
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 bench/post/plot_loop.py "$$(dirname "$$(find $(CHOPPED)/start -name loop_chop_start.dat | head -n 1)")" doc/chop_start.png --ramp-end 5e-6 --chop-rise 255.25e-6
-	@echo "plot: doc/chop_start.png"
 
 # TESTS
 test: $(VENV)/ready

@@ -14,7 +14,7 @@ set runs = ( p32 m30 )
 foreach vin 0.032 -0.030
   alterparam vin=$vin
   reset
-  tran 20n 256.5u 0 40n uic
+  tran 20n 256.5u uic
 
   if $vin > 0
     let pdd = -v(vdd)*i(vdd)

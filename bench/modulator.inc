@@ -1,9 +1,6 @@
 .include ../ip/gumsigma.spice
 
 .param tramp=5u
-.param chop=0
-.param tchop=6.75u
-.param tchopramp=1u
 
 * SUPPLY AND BIAS
 * the reference current ramps with the supply so that nothing is forced while VDD is low,
@@ -39,18 +36,9 @@ rclk clks clk 200
 vclkmark clkmark 0 pulse(0 0 {tramp+1n} 2n 2n 498n 1u)
 
 * A zero-amplitude pulse every 10 ns through the supply ramp keeps the step short there, where
-* the logic of the quantiser and the chop clock leaves its subthreshold region all at once.
+* the quantiser's logic leaves its subthreshold region all at once.
 vrampmark rampmark 0 pulse(0 0 0 1n 1n 3n 10n {tramp/10n})
 
-* CHOP
-* A static pin through 1 kohm, low through the supply ramp and two clock cycles after it. With
-* chop=1 it rises from tchop over 1 us, as a pin held by an RC does. A 10 ns edge, which sets
-* every divider stage free at once, stopped one transient at that edge.
-vchop chops 0 pwl(0 0 {tchop} 0 {tchop+tchopramp} {chop*vdd})
-rchop chops chop 1k
+xdut inp inn refp refn ibias clk bs vdd 0 gumsigma
 
-xdut inp inn refp refn ibias clk chop bs vdd 0 gumsigma
-
-* The loop decks run at the default reltol of 1e-3 with a 40 ns step cap, which took half the
-* CPU time of reltol 1e-4 with a 20 ns cap on the same netlist.
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-4

@@ -8,7 +8,7 @@ gumsigma run: the whole modulator with one DC input from a supply ramp
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vdd) v(clk) v(bs) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.sump) v(xdut.sumn)
-tran 20n 256.5u 0 40n uic
+tran 20n 256.5u uic
 
 let pdd = -v(vdd)*i(vdd)
 meas tran pdd_avg avg pdd from=55u to=255u

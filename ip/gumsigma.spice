@@ -6,19 +6,18 @@
 .include quantiser.spice
 .include dac_filter.spice
 .include bias.spice
-.include chop_clock.spice
 
-.subckt gumsigma INP INN REFP REFN IBIAS CLK CHOP BS VDD VSS
+.subckt gumsigma INP INN REFP REFN IBIAS CLK BS VDD VSS
 
 * BLOCKS
 xbias IBIAS ibc ibi ibq vcms vcmx VDD VSS bias
-* The pair drains cross onto node D, ahead of chopper C.
-xcore INP INN fbp fbn dp dn dn dp dp dn sump sumn x1p x1n ph phb ibc vcms vcmx VDD VSS core
+* The pair drains cross onto node D, ahead of chopper C. The choppers are held straight
+* (PH on VDD, PHB on VSS) until the chop clock joins this level.
+xcore INP INN fbp fbn dp dn dn dp dp dn sump sumn x1p x1n VDD VSS ibc vcms vcmx VDD VSS core
 xint2 x1p x1n x2p x2n BS bsb ibi vcmx VDD VSS int2
 xquant x2p x2n CLK BS bsb ibq VDD VSS quantiser
 xdac REFP REFN BS bsb fbp fbn VDD VSS dac_filter
 xcint sump sumn x1p x1n VSS cint
-xchopclock CLK CHOP ph phb VDD VSS chop_clock
 
 * ESTIMATED WIRE LOADS
 * BS and BSB reach int2 and all four DAC legs
@@ -29,8 +28,5 @@ cwfn fbn VSS 50f
 cwbs BS VSS 200f
 cwbb bsb VSS 200f
 cwck CLK VSS 100f
-* PH and PHB run from the chop clock to the three choppers in the core
-cwph ph VSS 100f
-cwpb phb VSS 100f
 
 .ends gumsigma

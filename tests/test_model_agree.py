@@ -37,8 +37,8 @@ def test_deck_includes_corner_and_stimulus(tmp_path):
     assert "rbp bridgep inp 2.5k" in lines and "rbn bridgen inn 2.5k" in lines
     assert "rclk clks clk 200" in lines
     assert any(line.startswith("vclkmark clkmark 0 pulse(") for line in lines)
-    assert ".options method=trap reltol=1e-3" in lines
-    assert "tran 20n 256.5u 0 40n uic" in lines
+    assert ".options method=trap reltol=1e-4" in lines
+    assert "tran 20n 256.5u uic" in lines
     assert any(re.fullmatch(r"xdut inp inn refp refn ibias clk (chop )?bs vdd 0 gumsigma", line) for line in lines)
     assert [line.split()[0] for line in lines if line.lower().startswith(".subckt")] == [".subckt"]
     assert "let outp = v(xdut.x1p)" in lines
@@ -48,8 +48,9 @@ def test_deck_includes_corner_and_stimulus(tmp_path):
 # CHOPPED MODE
 def chopped_stimulus(tmp_path, monkeypatch, settings):
     stimulus = tmp_path / "modulator.inc"
-    text = (ROOT / "bench" / "modulator.inc").read_text().replace(".param chop=0\n", "")
-    stimulus.write_text(text.replace(".param tramp=5u", ".param tramp=5u\n" + settings))
+    text = (ROOT / "bench" / "modulator.inc").read_text()
+    chop_rise = ".param tchop=6.75u\n.param tchopramp=1u\n"  # CHOP rising over 1 us from 6.75 us
+    stimulus.write_text(text.replace(".param tramp=5u", ".param tramp=5u\n" + chop_rise + settings))
     monkeypatch.setattr(agree, "STIMULUS", stimulus)
 
 
@@ -85,7 +86,8 @@ def test_chop_rise_before_the_ramp_end_fails(tmp_path, monkeypatch):
         agree.first_chop_cycle(1e6)
 
 
-def test_chopped_model_runs_from_the_first_cycle(monkeypatch):
+def test_chopped_model_runs_from_the_first_cycle(tmp_path, monkeypatch):
+    chopped_stimulus(tmp_path, monkeypatch, "")
     calls = []
 
     class Run:

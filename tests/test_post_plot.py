@@ -7,7 +7,7 @@ from conftest import CASES, RAMP_END, run_script, write_loop
 BITS = np.random.default_rng(5).choice([-1, 1], 60)
 
 
-@pytest.mark.parametrize("names", [("loop_p32.dat", "loop_m30.dat"), ("loop_run.dat",), ("loop_chop_start.dat",)])
+@pytest.mark.parametrize("names", [("loop_p32.dat", "loop_m30.dat"), ("loop_run.dat",)])
 def test_plot_written(tmp_path, names):
     for name in names:
         write_loop(tmp_path / name, BITS)

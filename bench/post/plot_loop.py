@@ -10,11 +10,10 @@ LOOP_FILES = {
     "loop_p32.dat": "+32 mV",
     "loop_m30.dat": "-30 mV",
     "loop_run.dat": "single run",
-    "loop_chop_start.dat": "+32 mV, CHOP rising",
 }
 
 
-def draw(runs, output, ramp_end, chop_rise=None):
+def draw(runs, output, ramp_end):
     figure = Figure(figsize=(9, 6), dpi=100)
     axes = figure.subplots(2, len(runs), sharex="col", squeeze=False, gridspec_kw={"height_ratios": [1, 2]})
     for column, (label, table, wave) in enumerate(runs):
@@ -35,10 +34,9 @@ def draw(runs, output, ramp_end, chop_rise=None):
         integrators.set_ylabel("V")
         integrators.legend(fontsize=7, loc="center right")
 
-        for marker in (ramp_end, chop_rise):
-            if marker is not None:
-                for axis in (bits, integrators):
-                    axis.axvline(marker * 1e6, color="grey", linestyle=":", linewidth=0.8)
+        if ramp_end is not None:
+            for axis in (bits, integrators):
+                axis.axvline(ramp_end * 1e6, color="grey", linestyle=":", linewidth=0.8)
 
     figure.tight_layout()
     try:
@@ -52,7 +50,6 @@ def measure(argv):
     parser.add_argument("rundir")
     parser.add_argument("output")
     parser.add_argument("--ramp-end", type=float, help="end of the supply ramp (s)")
-    parser.add_argument("--chop-rise", type=float, help="time at which CHOP rises (s)")
     args = parser.parse_args(argv)
 
     folder = os.path.abspath(locate(args.rundir))
@@ -60,7 +57,7 @@ def measure(argv):
     if not names:
         raise DataError(f"no loop file ({', '.join(LOOP_FILES)}) in {folder}")
     runs = [(LOOP_FILES[name], *read_loop(os.path.join(folder, name))) for name in names]
-    draw(runs, locate(args.output), args.ramp_end, args.chop_rise)
+    draw(runs, locate(args.output), args.ramp_end)
     return []
 
 
