@@ -41,4 +41,7 @@ vrampmark rampmark 0 pulse(0 0 0 1n 1n 3n 10n {tramp/10n})
 
 xdut inp inn refp refn ibias clk bs vdd 0 gumsigma
 
-.options method=trap reltol=1e-4
+* While the supply is below the switches' threshold, the pair gates behind choppers A and B
+* float, and one transient at ff, -40 C and 3.0 V stopped at 1.5 us. A 1 Tohm shunt on every
+* node gives them a path, 2 pA at 2 V.
+.options method=trap reltol=1e-4 rshunt=1e12

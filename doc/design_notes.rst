@@ -77,8 +77,8 @@ transients with no stop, together with 16 short runs at the crossing. The old de
 33 us on the wcs crossing in the same set. Three runs of ``.ci/run`` on 2026-12-20 added 24
 transients (the three locked corners and the bcs crossing, both inputs, in each) with no stop.
 
-Loop transient cost halved
---------------------------
+Loop transient cost
+-------------------
 
 Under load on a review host, one loop transient took 826 s of wall time and the bench runs two
 in series, so its wall time sat at its 30-minute limit. We looked at where the time goes in a
@@ -130,25 +130,36 @@ Counted over the 35 us run (iterations against 26,488 for the old deck):
      -
      -
 
-The loop decks now run at reltol 1e-3, the simulator's default, with a 40 ns cap
-(``bench/modulator.inc`` and the tran lines). chgtol was left alone, because 1e-12 brought back
-a T1 stop at the rising clock edge at 19 us. The whole +32 mV transient of the old netlist at typical,
-both decks run side by side on the same loaded host, took 595 s of CPU time and 205,799
-iterations with the old options and 286 s and 96,852 iterations with the new ones.
+With reltol 1e-3 and a 40 ns cap, the whole +32 mV transient of the old netlist at typical,
+both decks run side by side on the same loaded host, took 286 s of CPU time and 96,852
+iterations against 595 s and 205,799 with reltol 1e-4 and 20 ns. chgtol was left alone,
+because 1e-12 brought back a T1 stop at the rising clock edge at 19 us.
 
-Count, old netlist, extracted core: the loop bench at typical, slow_cold and fast_hot, and at
--40 C with 3.0 V at typical and at fast_hot, gave 10 transients with no stop. Against the CI run
-of 2026-12-20 on the same netlist the figures were:
+Count on the old netlist with reltol 1e-3 and 40 ns: the loop bench at typical, slow_cold and
+fast_hot, and at -40 C with 3.0 V at typical and at fast_hot, gave 10 transients with no stop.
+The gain error was -0.080 % (CI run of 2026-12-20: -0.064 %) at typical, 0.112 % (0.128 %) at
+slow_cold and 0 % (-0.016 %) at the fast, cold crossing, within one unit of the triangular
+mean (0.016 %), with headroom, start-up and power unchanged. The same bench at slow_cold with
+a 20 ns cap gave 0.287 %, while reltol 1e-4 with a 19 ns cap reproduced 0.128 % exactly, so at
+reltol 1e-3 the gain figure scatters by up to about 0.17 % with the step control.
 
-- gain error -0.080 % (was -0.064 %) at typical, 0.112 % (0.128 %) at slow_cold, 0 % (-0.016 %)
-  at the fast, cold crossing, which is one unit of the triangular mean (0.016 %) in each case;
-- headroom 1.429, 1.160 and 1.316 V (1.429, 1.182 and 1.315 V), start-up 5, 9 and 4 cycles (5,
-  9, 4), power 0.800 mW (0.800 mW).
+On the chopped netlist (new core and the chop clock at the top level), eight more transients
+at the three corners and the fast, cold crossing ran through at reltol 1e-3. Then the
+clean-clone CI run of that netlist stopped the -30 mV transient at typical at a rising clock
+edge (67.0 us, 'timestep too small'), the T1 signature. The loop decks are back at reltol 1e-4
+with a 20 ns cap, the settings that T1 was counted with, and the chop clock stays off the top
+level (below). The loop transient's CPU time is not halved. The loop bench has 60 minutes. Two
+transients at reltol 1e-3 took 21 minutes of wall time while 13 to 17 simulations shared the
+eight cores, and the README gives the time at reltol 1e-4 with every core busy.
 
-At reltol 1e-3 the gain figure carries some numerical scatter. The same bench at slow_cold with
-the old 20 ns cap gave 0.287 %, while reltol 1e-4 with a 19 ns cap reproduced 0.128 % exactly.
-So the gain error at slow_cold scatters by up to about 0.17 % between runs that differ only in
-their step control, against the 3 % limit. The other corners moved by at most one unit.
+Three attempts at the CPU time:
+
+- reltol 1e-3 and a 40 ns cap: 0.48 of the old CPU time on the old netlist, with the clock-edge
+  stop above.
+- Fewer extracted devices: the core was drawn with fewer, wider fingers outside the pair array
+  and the tails (211 to 143 devices), which cut the int1_loop bench's ngspice time by a third.
+- Tighter options than reltol 1e-3: reltol 5e-4 and 3e-4 left 0.65 and 0.76 of the iterations,
+  and chgtol 1e-13 at reltol 1e-4 left 0.67 (table above), none of them half.
 
 Chopped mode
 ------------
@@ -158,6 +169,19 @@ switches, about 370 ohm at vcm) sit in the core: A at the input pair's gates, B 
 replica's gates and C between node D (pair drains, summing-node sources, summing-node CMFB
 sense) and the OTA inputs. The chop clock (``ip/chop_clock.spice``) divides CLK by 100 and is
 held with PH high while CHOP is low.
+
+The top level holds the choppers straight (PH on VDD, PHB on VSS) for now, and the chop clock
+is a block with its own bench (``bench/chop_clock.sp``, rows chop_period, chop_duty,
+chop_reset, chop_first_edge and chop_delay at every corner). With the chop clock at the top
+level, the loop ran with CHOP high by hand: at typical +0.53 % gain error, 1.435 V headroom and
+0.801 mW (first chop clock, a 10 ns CHOP edge), and with the second chop clock +1.20 % at
+slow_cold and +0.35 % at fast_hot, 1.175 and 1.647 V headroom, 0.710 and 0.903 mW, against
+the model's +0.91 % and +0.38 % from gate charge. The agreement bench with CHOP high gave both
+means 0.64416 at typical, with the model's first chop edge one cycle early. Two stops keep the
+chop clock off the top level: the clock-edge stop above, and a stop of the chopped +32 mV run
+while CHOP rose (7.2 us) in the same CI run, after the synchroniser below had passed that point
+in three hand runs. The 2600-cycle offset run and the CHOP-rise run were started and not run to
+the end. All of these stand in ``signoff/pending``.
 
 Choice of N
 ~~~~~~~~~~~
@@ -230,20 +254,23 @@ core. Two causes were found.
   clocked synchroniser and a clocked reset, stalled ngspice near VDD = 0.6 V at -40 C and
   1.1 V at 27 C. No clock edge comes during the ramp, so every keeper resolved at once. Gear
   integration ran through but cost 36 % more iterations, and forcing the reset from CHOP
-  alone helped only at 27 C. It also held 171 transistors, which made the whole loop
-  transient 1.7 times slower. It was replaced by a counter of true single-phase toggles,
+  alone helped only at 27 C. It also held 171 transistors, with which a 35 us run of the loop
+  deck took 1.7 times the CPU time of the old netlist, side by side with the same options. It
+  was replaced by a counter of true single-phase toggles,
   whose dynamic nodes have no latch to resolve and are set directly while the divider is
   held.
 - With CHOP fed straight to that counter's set logic, a 10 ns CHOP edge stopped the 2600-cycle
   transient at the edge, and a 1 us ramp stopped the agreement transient halfway up it, with
   trap and with Gear alike. A slow CHOP held the count and the set in a loop of half-set
   stages. CHOP now reaches the divider through one single-phase flip-flop at the falling clock
-  edge, so the set is released in one step, and the benches raise CHOP over 1 us, as a pin
-  held by an RC does. The chop clock holds 113 transistors.
+  edge, so the set is released in one step. The chopped loop decks raised CHOP over 1 us, as a
+  pin held by an RC does, and the chop_clock bench raises it in 5 ns. The chop clock holds 113
+  transistors.
 
 The chop clock's output nodes are dynamic for up to 25 us (the last toggle). The chop_clock
 bench samples its slowest output and second nodes before every falling clock edge and reports
-the largest distance from a rail (hold_droop_mv). The output nodes stay within 10 mV of a rail.
+the largest distance from a rail (hold_droop_mv). The output nodes stay within 33 mV of a rail
+at fast_hot and 10 mV at typical.
 Each toggle's second node rests at up to 0.8 V instead of 0 V once its first node falls while
 the clock is high, a charge step through the gate of the device between them. That node then
 holds the output PMOS fully on, so the output keeps its state, and the count was exact in every

@@ -144,29 +144,32 @@ start-up and overload and found it sound.
        the bench runs two in series.
      - serious
      - The time went into device evaluations (81 % of the CPU time) at 210 points a clock
-       cycle, most of them in the 5 ns after each clock edge. The loop decks now run at the
-       default reltol of 1e-3 with a 40 ns step cap, which halved the CPU time of the old
-       netlist (595 to 286 s, same host, side by side). The core was drawn with fewer fingers
-       (211 to 143 extracted devices). Counts, figures and the scatter of the gain figure at
-       slow_cold are in the design notes. Every long bench has a ``minutes`` of at least twice
-       its wall time with every core busy.
+       cycle, most of them in the 5 ns after each clock edge. reltol 1e-3 with a 40 ns cap
+       halved the CPU time of the old netlist (595 to 286 s, side by side) but brought a
+       clock-edge stop back in the CI run of the chopped netlist, so the loop decks are at
+       reltol 1e-4 and 20 ns again. The core was drawn with fewer fingers (211 to 143
+       extracted devices). The loop bench has 60 minutes, at least twice its wall time with every core
+       busy. The halving stands in ``signoff/pending`` with the three attempts in the design
+       notes.
      - ``bench/loop.sp`` in ``.ci/run``; CPU per transient idle and loaded in the README
    * - C1
      - The chop tone passes the loop's 200-cycle triangle unless N divides 100, and a divider
        that starts from any state gives each run another phase.
      - serious
-     - N = 100 (10 kHz). The chop clock is held in reset while CHOP is low, so the phase is
-       the same in every run and in the model. The residual offset is read through the sinc3
-       from ``make chopped-offset``.
+     - N = 100 (10 kHz). The chop clock holds PH high while CHOP is low and takes CHOP at a
+       falling clock edge, so the phase is the same in every run and in the model. The
+       chopped loop rows, the agreement and the residual offset through the sinc3 wait for
+       the chop clock at the top level (``signoff/pending``).
      - model tests ``test_square_wave_offset_leaves_nothing_in_the_window_mean`` (N = 50 and
-       100) and ``test_square_wave_offset_leaks_at_64``;
-       rows loop_chop_gain and model_agree_chop; ``make chopped-offset``
+       100) and ``test_square_wave_offset_leaks_at_64``; rows chop_period, chop_duty,
+       chop_reset and chop_first_edge
    * - C2
      - The chopped loop costs more than the plain one, so CI would exceed its CPU budget
        with the chopped loop at every corner.
      - moderate
-     - The chopped loop and the chopped agreement run at typical in CI, and
-       ``make chopped-corners`` runs slow_cold and fast_hot (results in the design notes).
+     - The chop clock holds 113 transistors and the core's extraction 143 devices (from 211).
+       The chopped loop and agreement are to run at typical alone in CI, with slow_cold and
+       fast_hot as a make target, once the chop clock is at the top level.
      - ``.ci/run`` times each configuration; the README records them
    * - C3
      - Chopper B turns the replica's gate charge (2 x 2.8 pF) over onto the filter's last

@@ -37,7 +37,7 @@ def test_deck_includes_corner_and_stimulus(tmp_path):
     assert "rbp bridgep inp 2.5k" in lines and "rbn bridgen inn 2.5k" in lines
     assert "rclk clks clk 200" in lines
     assert any(line.startswith("vclkmark clkmark 0 pulse(") for line in lines)
-    assert ".options method=trap reltol=1e-4" in lines
+    assert ".options method=trap reltol=1e-4 rshunt=1e12" in lines
     assert "tran 20n 256.5u uic" in lines
     assert any(re.fullmatch(r"xdut inp inn refp refn ibias clk (chop )?bs vdd 0 gumsigma", line) for line in lines)
     assert [line.split()[0] for line in lines if line.lower().startswith(".subckt")] == [".subckt"]

@@ -11,11 +11,14 @@ and cap_cmim, so its distortion cancels that of the input pair. The filter's pol
 the outer loop, while the inner loop around the second integrator is a first-order modulator
 that keeps them out of the noise shaping.
 
-A static input CHOP selects a chopped mode. With CHOP high, three choppers swap the input
+A chopped mode is being built into the same IP. Three choppers in the core swap the input
 pair's gates (A), the replica's gates (B) and the summing nodes between the pair drains and the
-OTA (C) every 50 clock cycles, so the pairs' and the summing-node sources' offset and flicker
-noise move to f_ch = 10 kHz. A chop clock divides CLK by N = 100 and holds every chopper
-straight while CHOP is low, so the plain modulator is unchanged then.
+OTA (C), so that the pairs' and the summing-node sources' offset and flicker noise move to
+f_ch = 10 kHz, and a chop clock (`ip/chop_clock.spice`) divides CLK by N = 100. The choppers
+are drawn and checked in both states, the chop clock has its own bench, and the model runs
+both modes. The top level still holds every chopper straight, because with the chop clock
+there the loop transient stopped twice in CI (see `signoff/pending`), so the IP works as the
+plain modulator and has no CHOP input yet.
 
 The core, both pairs with their choppers and the first-integrator OTA with its CMFBs, is drawn
 by `layout/core.py` in 98,708 um2 (260.0 x 379.6 um). The four pair devices sit as four
@@ -35,7 +38,7 @@ datasheet is `doc/datasheet.rst`.
  FBP/FBN -> B -> gm_fb ->-+ (crossed)                                   +-------- BS ---------+------------+
     ^                                                                                                      |
     +---- dac_filter: switches to REFP/REFN, two RC sections of rhigh and cap_cmim <------------- BS -------+
- CLK, CHOP --> chop_clock (divide by 100, held while CHOP is low) --> PH, PHB to choppers A, B and C
+ CLK, CHOP --> chop_clock (divide by 100, held while CHOP is low) --> PH, PHB (held straight at the top level for now)
  IBIAS --> bias --> one reference current into each block, common-mode references VCMS, VCMX
 ```
 
@@ -135,9 +138,6 @@ Other targets:
 | `make flow` | Takes the decimator through the OpenROAD flow for ihp-sg13g2 and reads its slack and violations (build/flow, about 7 CPU-minutes). |
 | `make gm-residual` | Sweeps the extracted pairs at typical with the 20 mismatch samples and writes `doc/gm_residual.png`. |
 | `make layout`, `make layout-png` | Write the core's GDS, and also render `doc/core_layout.png`. |
-| `make chopped-corners` | Runs the loop bench with CHOP high at slow_cold and fast_hot, which CI leaves out (build/chopped/corners). |
-| `make chopped-offset` | Runs 2600 cycles of the modulator at 0 V with CHOP high and reads the residual offset through the sinc3 decimator (build/chopped/offset). |
-| `make chop-start` | Runs the modulator at +32 mV with CHOP rising after 250 cycles and writes `doc/chop_start.png`. |
 
 The committed `doc/loop_typical.png` is from one `make run` at typical with +32 mV on the
 extracted core (mean 0.6396, 31.98 mV read back, 0.800 mW), and the model plots from
@@ -151,7 +151,6 @@ extracted core (mean 0.6396, 31.98 mV read back, 0.800 mW), and the model plots 
 | REFP, REFN | in | reference pair, 50 mV apart and centred on the bridge common mode, from at most 2 ohm including wiring |
 | IBIAS | in | 10 uA sunk from a PMOS diode to VDD |
 | CLK | in | 1 MHz clock, 0 to VDD |
-| CHOP | in | static mode input: low for the plain modulator, high for the chopped one. It must stay low while the supply ramps and for two clock cycles after; the first chop edge comes 50 falling clock edges after the one that takes it |
 | BS | out | bitstream, high for a positive input; it changes on the falling clock edge |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
@@ -167,11 +166,14 @@ into figures.
 | `gm_match` | core, both pairs swept over +-40 mV, drains crossed onto SUMP and SUMN as at the top level, a differential servo holding SUMP - SUMN at zero, tails set by the core's CMFB | residual_pct, tail currents | 5 s |
 | `int1_loop` | core with Cint and int2 as load, DC servo from X1/B to the replica gates, loops broken at the OTA output and at the pair drains | dc_gain_db, pm_deg, cm_pm_deg | 13 s a temperature |
 | `int2_loop` | int2 with BS held and a DC servo from X2 to its input, CM loop broken at the load gates | cm_pm_deg | 1 s a temperature |
-| `noise` | .noise of core, Cint and dac_filter at 85 C, DC servo at REFP/REFN, bridge noiseless | vn_1k_nv, vn_filter_nv | 8 s |
+| `noise` | .noise of core, Cint and dac_filter at 85 C, DC servo at REFP/REFN, bridge noiseless; the flicker of the devices behind the choppers and of the others apart | vn_1k_nv, vn_filter_nv, flicker_chopped_v2, flicker_unchopped_v2 | 15 s |
+| `gm_chop` | core with the choppers held straight and then crossed, each pair swept apart over +-40 mV, currents read at the OTA side of chopper C | residual_pct (worse state), polarity_errors | 12 s |
+| `chop_clock` | the chop clock alone from a supply ramp, three choppers and 100 fF a phase as load, CHOP raised twice off the clock grid | period_cycles, duty_error_pct, delay_ns, skew_ps, first_edge_cycles, reset_errors, supply current, hold_droop_mv | about 110 s |
 | `run` | the main job: one transient of the whole modulator, no row | mean, input_mv | 423 s |
 | `quantiser` | the quantiser alone with 1 mV and 0.5 V steps, no row | decision delays, skew, kickback | 15 s |
 | `model` | command: six block simulations at the corner and sample (`model/decks/`), then the Python model for 4096 + 2^17 cycles with and without input noise | thd_db, snr_db, the parameters | 32 s |
 | `agree` | command: the loop deck at +32 mV through signoff's netlists, and the model from rest with the same window | mean_error_pct | about 650 s |
+| `model_chop` | command: the same block simulations, then the model with CHOP high (N = 100), its noise split into a chopped, an unchopped and a tail part | thd_db, snr_db, gate-charge gain error, chop tone | about 56 s |
 | `logic_bench` | command: a model bitstream (0.5 s of sine, DC and ramps) through `rtl/sinc3.sv` in Icarus, every word against the model's own sinc3 | failures | 20 s |
 | `logic_reset` | command: reset at start and mid-run in Icarus, every output bit checked for X and Z | unknown_outputs | 1.4 s |
 | `logic_flow` | command: `flow/run.sh`, the decimator through the OpenROAD flow, then KLayout DRC and OpenSTA at the slow and fast corners with a 5 % derate | violations, slack_slow_ns, slack_fast_ns | about 400 s |
