@@ -161,6 +161,11 @@ Three attempts at the CPU time:
 - Tighter options than reltol 1e-3: reltol 5e-4 and 3e-4 left 0.65 and 0.76 of the iterations,
   and chgtol 1e-13 at reltol 1e-4 left 0.67 (table above), none of them half.
 
+As released, the +32 mV transient at typical (choppers held straight, reltol 1e-4, 20 ns cap),
+run side by side with the old netlist's deck while CI kept the other cores busy, took 568 s of
+CPU time and 226,588 iterations against 559 s and 205,799. The fewer core devices paid for the
+ramped sources and the choppers, and no more.
+
 Chopped mode
 ------------
 
@@ -211,6 +216,11 @@ difference added to the input pair where named):
    * - chop tone in the sinc3 words at 1.5 mV (uV)
      - 0 / 0 / 0
      - 3.5 / 1.8 / 3.8
+
+In the CI run of d636930, on the final core, the chopped model gave THD of -75.7, -79.6 and
+-72.3 dB and SNR of 76.4, 80.7 and 76.4 dB at typical, slow_cold and fast_hot, and a gain error
+of +0.64 % at typical. THD at fast_hot meets -72 dB by only 0.3 dB, because the folded ripple
+noise (next section) fills the harmonic bins.
 
 We chose N = 100. It halves the gate-charge gain error and gives 1.2 to 4.8 dB more SNR, for
 more ripple at X1 (within the headroom) and a 2 kHz tone of about 0.24 % of the offset
@@ -266,6 +276,11 @@ core. Two causes were found.
   edge, so the set is released in one step. The chopped loop decks raised CHOP over 1 us, as a
   pin held by an RC does, and the chop_clock bench raises it in 5 ns. The chop clock holds 113
   transistors.
+
+The CI run of the netlist without the chop clock then stopped the -30 mV transient at ff,
+-40 C and 3.0 V at 1.5 us of the ramp, where the supply is still below the chopper switches'
+threshold and the pair gates behind choppers A and B float. The same transient ran through with
+a 1 Tohm shunt on every node (``rshunt``), which the loop decks now carry. It adds 2 pA at 2 V.
 
 The chop clock's output nodes are dynamic for up to 25 us (the last toggle). The chop_clock
 bench samples its slowest output and second nodes before every falling clock edge and reports

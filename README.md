@@ -46,67 +46,88 @@ datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone, one `signoff run`
-of each configuration at the three locked corners (typical: tt, 3.3 V, 27 C; slow_cold: ss,
-3.0 V, -40 C, passives wcs; fast_hot: ff, 3.6 V, 85 C, passives bcs), and at the crossing
-that a project row names. The worst value over the corners is given with the place where it
-occurred. "Extracted core" means that the core is simulated from its C-only extraction of
-`layout/core.py` while the other blocks are schematics with junction areas and estimated
+Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone of d636930, one
+`signoff run` of each configuration at the three locked corners (typical: tt, 3.3 V, 27 C;
+slow_cold: ss, 3.0 V, -40 C, passives wcs; fast_hot: ff, 3.6 V, 85 C, passives bcs), and at the
+crossing that a project row names. The worst value over the corners is given with the place
+where it occurred. "Extracted core" means that the core is simulated from its C-only extraction
+of `layout/core.py` while the other blocks are schematics with junction areas and estimated
 wire loads. signoff labels such rows "met on the schematic" because some blocks of the bench
 are schematics. "Model" figures come from the Python model, whose parameters come from block
-simulations at the same corner and sample. `doc/datasheet.rst` gives every row with its
-least, typical and greatest value.
+simulations at the same corner and sample. In the loop, agreement and noise runs the choppers
+are held straight. `doc/datasheet.rst` gives every row with its least, typical and greatest
+value.
 
 | Row | Limit | Worst | Where | From | Bench |
 |---|---|---|---|---|---|
-| loop_gain_typical | within +-3 % | -0.064 % | typical | extracted core | `loop` |
-| loop_gain | within +-3 % | 0.128 % | slow_cold | extracted core | `loop` |
+| loop_gain_typical | within +-3 % | -0.048 % | typical | extracted core | `loop` |
+| loop_gain | within +-3 % | 0.176 % | slow_cold | extracted core | `loop` |
 | loop_headroom | at least 0.4 V | 1.18 V | slow_cold | extracted core | `loop` |
 | loop_startup | at most 50 cycles | 9 cycles | slow_cold | extracted core | `loop` |
-| loop_offset (reported) | none | -0.068 mV | slow_cold | extracted core | `loop` |
-| power | at most 1.3 mW | 0.800 mW | typical | extracted core | `loop` |
-| gm_match | at most 0.02 % | 4.5e-8 % | fast_hot | extracted core | `gm_match` |
-| gm_match_mc | at most 0.02 % | 0.0103 % | typical, sample 11 of 20 | extracted core | `gm_match` |
-| int1_gain | at least 66 dB | 77.8 dB | fast_hot, 85 C | extracted core | `int1_loop` |
+| loop_offset (reported) | none | -0.013 mV | slow_cold | extracted core | `loop` |
+| power | at most 1.3 mW | 0.799 mW | typical | extracted core | `loop` |
+| gm_match | at most 0.02 % | 8.9e-8 % | fast_hot | extracted core | `gm_match` |
+| gm_match_mc | at most 0.02 % | 0.0086 % | typical, sample 15 of 20 | extracted core | `gm_match` |
+| int1_gain | at least 66 dB | 77.9 dB | fast_hot, 85 C | extracted core | `int1_loop` |
 | int1_pm | at least 55 deg | 89.3 deg | fast_hot, -40 C | extracted core | `int1_loop` |
-| int1_cm_pm | at least 45 deg | 70.4 deg | fast_hot, -40 C | extracted core | `int1_loop` |
+| int1_cm_pm | at least 45 deg | 71.0 deg | fast_hot, -40 C | extracted core | `int1_loop` |
 | int2_cm_pm | at least 45 deg | 79.1 deg | fast_hot, 85 C | schematic | `int2_loop` |
-| noise (estimate from .noise) | at most 80 nV/rtHz | 64.5 nV/rtHz | slow_cold, 85 C | extracted core | `noise` |
-| model_thd | at most -72 dB | -84.9 dB | slow_cold | model | `model` |
-| model_thd_mc | at most -72 dB | -85.9 dB | typical, sample 10 of 20 | model | `model` |
-| model_thd_stretch (stretch) | at most -84 dB | -84.9 dB | slow_cold | model | `model` |
+| noise (estimate from .noise) | at most 80 nV/rtHz | 64.9 nV/rtHz | slow_cold, 85 C | extracted core | `noise` |
+| model_thd | at most -72 dB | -85.0 dB | slow_cold | model | `model` |
+| model_thd_mc | at most -72 dB | -86.6 dB | typical, sample 14 of 20 | model | `model` |
+| model_thd_stretch (stretch) | at most -84 dB | -85.0 dB | slow_cold | model | `model` |
 | model_snr_stretch (stretch) | at least 84 dB | 78.3 dB, missed | fast_hot | model | `model` |
-| model_agree | at most 0.5 % | 0.149 % | slow_cold | model and extracted core | `agree` |
+| model_agree | at most 0.5 % | 0.074 % | slow_cold | model and extracted core | `agree` |
 | logic_bench | 0 failed checks | 0 of 2000 words | RTL | RTL | `logic_bench` |
 | logic_reset | 0 unknown outputs | 0 | RTL | RTL | `logic_reset` |
 | logic_violations | 0 | 0 | routed block | OpenROAD flow | `logic_flow` |
 | logic_slack_slow | at least 0 ns | 0.449 ns (hold) | slow, 5 % derate | routed block | `logic_flow` |
 | logic_slack_fast | at least 0 ns | 0.188 ns (hold) | fast, 5 % derate | routed block | `logic_flow` |
 | noise_filter (project row) | at least 10 nV/rtHz | 27.7 nV/rtHz | fast_hot, 85 C | extracted core | `noise` |
-| loop_gain_fast_cold (project row) | within +-3 % | -0.016 % | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
+| loop_gain_fast_cold (project row) | within +-3 % | 0.016 % | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
 | loop_headroom_fast_cold (project row) | at least 0.4 V | 1.32 V | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
-| gm_match_mc_fast_cold (project row) | at most 0.02 % | 0.0131 % | ff, -40 C, sample 11 of 20 | extracted core | `gm_match` |
-| core_match (`signoff/core.toml`) | at most 0.02 % | 4.5e-8 % | fast_hot | extracted core | `gm_match` |
+| gm_match_mc_fast_cold (project row) | at most 0.02 % | 0.0108 % | ff, -40 C, sample 15 of 20 | extracted core | `gm_match` |
+| gm_chop (project row) | at most 0.02 % | 8.9e-8 % | fast_hot, worse chopper state | extracted core | `gm_chop` |
+| gm_chop_polarity (project row) | 0 errors | 0 | every corner, both states | extracted core | `gm_chop` |
+| chop_period (project row) | 100 +- 0.001 cycles | 100.000 | every corner | schematic | `chop_clock` |
+| chop_duty (project row) | within +-0.01 % | -8.3e-5 % | fast_hot | schematic | `chop_clock` |
+| chop_reset (project row) | 0 cycles | 0 | every corner | schematic | `chop_clock` |
+| chop_first_edge (project row) | 51 edges | 51 | every corner | schematic | `chop_clock` |
+| chop_delay (project row) | at most 20 ns | 2.98 ns | slow_cold | schematic | `chop_clock` |
+| model_thd_chop (project row) | at most -72 dB | -72.3 dB | fast_hot | model | `model_chop` |
+| model_thd_chop_mc (project row) | at most -72 dB | -75.1 dB | typical, sample 19 of 20 | model | `model_chop` |
+| model_snr_chop (project row) | at least 84 dB | 76.4 dB, missed (pending) | fast_hot | model | `model_chop` |
+| core_match (`signoff/core.toml`) | at most 0.02 % | 8.9e-8 % | fast_hot | extracted core | `gm_match` |
 
-`signoff/core.toml` also passes DRC with no error, LVS (56 devices, 17 ports) and the
-C-only extraction (3570 fF of wiring), and gives the core's area as 84,701 um2. The planted
+`signoff/core.toml` also passes DRC with no error, LVS (80 devices, 21 ports) and the
+C-only extraction (3964 fF of wiring), and gives the core's area as 98,708 um2. The planted
 faults are caught: `replica_slip` (a schematic slip in the core, by LVS), `square_slip` (a
-layout slip in the pair array, by LVS), `int2_cm_cap_slip` (int2's common-mode capacitors
-a decade short, by int2_cm_pm), `cint_unit_slip` (Cint typed with 3 units in place of 34, by
+layout slip in the pair array, by LVS), `chopper_slip` (a crossed switch of chopper A drawn
+onto the wrong gate line, by gm_chop), `int2_cm_cap_slip` (int2's common-mode capacitors a
+decade short, by int2_cm_pm), `cint_unit_slip` (Cint typed with 3 units in place of 34, by
 model_thd) and `comb_delay_slip` (a comb stage of the decimator against the wrong delayed word,
-by logic_bench). The filter resistors contribute 32 nV/rtHz of the 61.6 nV/rtHz at typical
-and 85 C, and the project's row noise_filter keeps that share in the noise bench.
-`int2_loop` simulates `int2_open` from `ip/int2.spice` (int2 with its CMFB loop brought out to
-two ports) rather than the `int2` cell. The gain error is read from bitstream means of 200
+by logic_bench). The filter resistors contribute about 32 nV/rtHz of the noise at typical and
+85 C, and the project's row noise_filter keeps that share in the noise bench. `int2_loop`
+simulates `int2_open` from `ip/int2.spice` (int2 with its CMFB loop brought out to two ports)
+rather than the `int2` cell. The gain error is read from bitstream means of 200
 triangular-weighted bits, so a small gain error can come out as an exact fraction. The model's
 THD is the loop's distortion in a noiseless run, and its SNR comes from a second run with the
-input-referred noise of the .noise fit (the datasheet shows both).
+input-referred noise of the .noise fit (the datasheet shows both). With CHOP high the model
+splits that noise into the part behind the choppers, which it chops, the rest, and the tails'
+flicker, which it carries as gain noise.
 
-Open: the model's SNR stretch row is missed at every corner (78.3 to 80.6 dB against 84 dB),
-because the flicker noise of the pairs and the summing-node sources dominates 10 to 500 Hz. A
-stretch row gates nothing, so it is reported here and in the datasheet. The loop at ff, -40 C
-and 3.0 V with wcs passives, which a row can't reach, ran through by hand (gain error 0.048 %,
-headroom 1.18 V) and stands in `signoff/pending`.
+Open (all in `signoff/pending`):
+
+- The chop clock is not yet at the top level, so the chopped loop rows, the chopped agreement,
+  the 2600-cycle residual-offset run and the CHOP-rise run are not built. With the chop clock
+  there, the CI run of commit 2849630 stopped two loop transients.
+- The chopped mode's SNR row (84 dB from 10 to 500 Hz) is missed after three recorded attempts,
+  best 82.3 dB at slow_cold and 75.2 dB at fast_hot, because chopper B samples the filter
+  ripple through the replica's gate charge. The plain mode's SNR stretch row is missed too.
+- The loop transient's CPU time is not halved: reltol 1e-3 with a 40 ns cap did that on the old
+  netlist but brought a clock-edge stop back, so the decks are at reltol 1e-4 again.
+- The loop at ff, -40 C and 3.0 V with wcs passives, which a row can't reach, ran through by
+  hand before the chopped mode.
 
 Each short bench was also run once at crossings that the locked corners do not visit, and
 none missed a row (see `doc/design_notes.rst`).
@@ -118,7 +139,7 @@ pinned packages of `requirements.txt`, and the core's layout in `build/layout/co
 
 | Command | What it does |
 |---|---|
-| `make run` | Runs the whole modulator, with the extracted core, at the typical corner with a 32 mV DC input (`VIN=-0.02` and `CORNER=slow_cold` change both), prints its figures and writes `doc/loop_typical.png` with the bitstream and both integrator outputs. About 7 CPU-minutes. |
+| `make run` | Runs the whole modulator, with the extracted core, at the typical corner with a 32 mV DC input (`VIN=-0.02` and `CORNER=slow_cold` change both), prints its figures and writes `doc/loop_typical.png` with the bitstream and both integrator outputs. About 10 CPU-minutes. |
 | `make test` | Runs the tests of the measurement scripts, the model and the decimator's reference (pytest). |
 
 The tools must be on the machine: ngspice 45, the IHP SG13G2 PDK under `PDK_ROOT`, KLayout
@@ -140,8 +161,10 @@ Other targets:
 | `make layout`, `make layout-png` | Write the core's GDS, and also render `doc/core_layout.png`. |
 
 The committed `doc/loop_typical.png` is from one `make run` at typical with +32 mV on the
-extracted core (mean 0.6396, 31.98 mV read back, 0.800 mW), and the model plots from
-`make model CORNER=typical`.
+extracted core before the choppers (mean 0.6396, 31.98 mV read back, 0.800 mW) and was not
+made again. The model plots are from `make model CORNER=typical` on the core with its
+choppers, and the spectrum plot shows the plain and the chopped mode side by side, both with
+the input-referred noise.
 
 ## Ports
 
@@ -162,14 +185,14 @@ into figures.
 
 | Bench | What it runs | Figures | CPU at typical |
 |---|---|---|---|
-| `loop` | the whole modulator from two supply ramps, +32 mV and -30 mV through 2.5 kohm a side, reference from 2 ohm, 50 settling and 200 measured cycles each | gain_error_pct, offset_mv, headroom_v, settle_cycles, power_mw | about 870 s (two transients) |
+| `loop` | the whole modulator from two supply ramps, +32 mV and -30 mV through 2.5 kohm a side, reference from 2 ohm, 50 settling and 200 measured cycles each | gain_error_pct, offset_mv, headroom_v, settle_cycles, power_mw | about 1140 s (two transients) |
 | `gm_match` | core, both pairs swept over +-40 mV, drains crossed onto SUMP and SUMN as at the top level, a differential servo holding SUMP - SUMN at zero, tails set by the core's CMFB | residual_pct, tail currents | 5 s |
 | `int1_loop` | core with Cint and int2 as load, DC servo from X1/B to the replica gates, loops broken at the OTA output and at the pair drains | dc_gain_db, pm_deg, cm_pm_deg | 13 s a temperature |
 | `int2_loop` | int2 with BS held and a DC servo from X2 to its input, CM loop broken at the load gates | cm_pm_deg | 1 s a temperature |
 | `noise` | .noise of core, Cint and dac_filter at 85 C, DC servo at REFP/REFN, bridge noiseless; the flicker of the devices behind the choppers and of the others apart | vn_1k_nv, vn_filter_nv, flicker_chopped_v2, flicker_unchopped_v2 | 15 s |
 | `gm_chop` | core with the choppers held straight and then crossed, each pair swept apart over +-40 mV, currents read at the OTA side of chopper C | residual_pct (worse state), polarity_errors | 12 s |
 | `chop_clock` | the chop clock alone from a supply ramp, three choppers and 100 fF a phase as load, CHOP raised twice off the clock grid | period_cycles, duty_error_pct, delay_ns, skew_ps, first_edge_cycles, reset_errors, supply current, hold_droop_mv | about 110 s |
-| `run` | the main job: one transient of the whole modulator, no row | mean, input_mv | 423 s |
+| `run` | the main job: one transient of the whole modulator, no row | mean, input_mv | 568 s |
 | `quantiser` | the quantiser alone with 1 mV and 0.5 V steps, no row | decision delays, skew, kickback | 15 s |
 | `model` | command: six block simulations at the corner and sample (`model/decks/`), then the Python model for 4096 + 2^17 cycles with and without input noise | thd_db, snr_db, the parameters | 32 s |
 | `agree` | command: the loop deck at +32 mV through signoff's netlists, and the model from rest with the same window | mean_error_pct | about 650 s |
@@ -179,18 +202,21 @@ into figures.
 | `logic_flow` | command: `flow/run.sh`, the decimator through the OpenROAD flow, then KLayout DRC and OpenSTA at the slow and fast corners with a 5 % derate | violations, slack_slow_ns, slack_fast_ns | about 400 s |
 
 CPU times are for one ngspice thread at the typical corner with the extracted core, from
-single runs of each bench with signoff's own set-up included. One loop transient takes about
-7 CPU-minutes on an idle host, within its 8-minute budget, and about 10 minutes while CI keeps
-every core busy. `.ci/run` prints the time of each configuration. In the last run on a clean
-clone (427f3ed) the sign-off of `signoff/core.toml` took 19 s and that of
-`signoff/gumsigma.toml` 1481 s on 8 cores, and the whole of `.ci/run` took 1588 s (26.5
-minutes) and 133 CPU-minutes. A 2-core machine then needs about 75 minutes.
+single runs of each bench with signoff's own set-up included. One loop transient took 568 CPU-s
+(226,588 iterations) at typical while CI kept the other cores busy, against 559 s for the old
+netlist's deck beside it, and about 14.5 minutes of wall time in CI. No run on an idle host was
+made this time (423 s before the choppers). The loop bench has 60 minutes, at least twice the
+wall time of its two transients with every core busy. `.ci/run` prints the time of each
+configuration. In the last run on a clean clone (d636930) the sign-off of `signoff/core.toml`
+took 22 s and that of `signoff/gumsigma.toml` 1902 s on 8 cores, and the whole of `.ci/run`
+took 2051 s (34 minutes) and 211 CPU-minutes (12,526 s user and 145 s system). A 2-core
+machine then needs about 110 minutes, close to the 120-minute limit.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block (`cint.spice` holds Cint with its wire loads for the top level and the benches), and `gumsigma.spice`, the level above with the remaining estimated wire loads |
+| `ip/` | one SPICE subcircuit a block (`cint.spice` holds Cint with its wire loads for the top level and the benches, `chopper.spice` the switch quad that the core uses three times, `chop_clock.spice` the divider), and `gumsigma.spice`, the level above with the remaining estimated wire loads |
 | `layout/` | `core.py`, which draws the core, and `render.py`, which renders its picture |
 | `bench/` | the benches (`modulator.inc` is the circuit that `loop` and `run` share); `bench/post/` the measurement scripts |
 | `model/` | the Python model: `loop.py` (the loop equations), `characterise.py` with `decks/` (its block simulations), `spectrum.py`, `sinc3.py`, the `model` and `agree` benches and the plots |
