@@ -21,6 +21,14 @@ def transconductor(coefficients, v):
     return np.polynomial.polynomial.polyval(v, coefficients)
 
 
+def replica(coefficients, v):
+    """The replica's current at one scalar gate voltage, coefficients highest order first."""
+    current = 0.0
+    for c in coefficients:
+        current = current * v + c
+    return current
+
+
 # INPUT-REFERRED NOISE
 def noise_sequence(white_floor, flicker, fs, cycles, seed):
     """A seeded sequence, one value a clock cycle, whose one-sided density is white_floor + flicker/f."""
@@ -168,12 +176,6 @@ def simulate(parameters, vin, cycles, seed=1, noise=True, start_bit=1):
     gain = p.filter_gain
     idac = p.idac
 
-    def replica(v):
-        current = 0.0
-        for c in coefficients:
-            current = current * v + c
-        return current
-
     bits = np.empty(cycles, dtype=np.int8)
     x1_trace = np.empty(cycles)
     x2_trace = np.empty(cycles)
@@ -182,7 +184,7 @@ def simulate(parameters, vin, cycles, seed=1, noise=True, start_bit=1):
     v1 = v2 = 0.0
     x1 = x2 = 0.0
     bit = start_bit
-    i_fb = replica(gain * v2)
+    i_fb = replica(coefficients, gain * v2)
     for n in range(cycles):
         # DECISION AT THE RISING EDGE
         decision = quantiser(p, x2)
@@ -203,7 +205,7 @@ def simulate(parameters, vin, cycles, seed=1, noise=True, start_bit=1):
             for k in range(half * POINTS, (half + 1) * POINTS):
                 # filter exactly, replica at both ends of the step
                 v1, v2 = p11 * v1 + p12 * v2 + u1, p21 * v1 + p22 * v2 + u2
-                i_next = replica(gain * v2)
+                i_next = replica(coefficients, gain * v2)
                 net = currents[k] - 0.5 * (i_fb + i_next)
                 i_fb = i_next
                 x1, x2 = (q11 * x1 + q12 * x2 + g11 * net + g12 * dac,
@@ -276,12 +278,6 @@ def simulate_chopped(parameters, vin, cycles, seed=1, noise=True, start_bit=1):
     share = replica_share(p)
     gain = p.filter_gain
     idac = p.idac
-
-    def replica(coefficients, v):
-        current = 0.0
-        for c in coefficients:
-            current = current * v + c
-        return current
 
     bits = np.empty(cycles, dtype=np.int8)
     x1_trace = np.empty(cycles)
