@@ -1,8 +1,28 @@
-gumsigma gm_chop: input and replica transconductors through their choppers, straight and crossed, over a +-40 mV DC sweep
+gumsigma gm_chop: input and replica transconductors in both exchange states, each held, over a +-40 mV DC sweep
 
 .include ../ip/core.spice
 
-.param straight=1
+.param state1=1
+
+* CONTROL LINES
+* Each state held for its sweeps, each line from 1 kohm. State 1 closes PS and keeps chopper C
+* straight, state 2 closes PX and crosses C. The share stays open.
+vps pss 0 {state1*vdd}
+vpsb psbs 0 {(1-state1)*vdd}
+vpx pxs 0 {(1-state1)*vdd}
+vpxb pxbs 0 {state1*vdd}
+vsh shs 0 0
+vshb shbs 0 {vdd}
+vph phs 0 {state1*vdd}
+vphb phbs 0 {(1-state1)*vdd}
+rps pss ps 1k
+rpsb psbs psb 1k
+rpx pxs px 1k
+rpxb pxbs pxb 1k
+rsh shs sh 1k
+rshb shbs shb 1k
+rph phs ph 1k
+rphb phbs phb 1k
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
@@ -10,16 +30,9 @@ ibc vdd ibc 10u
 vcms vcms 0 {0.6*vdd}
 vcmx vcmx 0 {0.5*vdd}
 
-* CHOP PHASE
-* held for each sweep, PH high for straight and low for crossed, each from 1 kohm
-vph phs 0 {straight*vdd}
-vphb phbs 0 {(1-straight)*vdd}
-rph phs ph 1k
-rphb phbs phb 1k
-
 * DIFFERENTIAL INPUTS
-* Each pair has its own swept source, split about vcm through the bridge arm and the
-* reconstruction filter's series resistance. The other pair rests at zero.
+* The bridge and the filter each have their own swept source, split about vcm through the
+* bridge arm and the reconstruction filter's series resistance. The other rests at zero.
 vcm cm 0 {vcm}
 vin vin 0 0
 vfb vfb 0 0
@@ -44,14 +57,14 @@ voutp vcmx outp 0
 voutn vcmx outn 0
 
 * CORE
-* The drains are crossed onto node D as at the top level.
-xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn outp outn ph phb ibc vcms vcmx vdd 0 core
+* The drains reach node D as at the top level, pair S straight and pair X crossed.
+xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn outp outn ps psb px pxb sh shb ph phb ibc vcms vcmx vdd 0 core
 
 .control
 set wr_singlescale
 set wr_vecnames
 
-* STRAIGHT
+* STATE 1, CHOPPER C STRAIGHT
 dc vin -0.04 0.04 0.001
 let isum = i(vsump)-i(vsumn)
 dc vfb -0.04 0.04 0.001
@@ -60,8 +73,8 @@ let iin = dc1.isum
 let ifb = dc2.isum
 wrdata gm_chop_straight.dat iin ifb
 
-* CROSSED
-alterparam straight=0
+* STATE 2, CHOPPER C CROSSED
+alterparam state1=0
 reset
 dc vin -0.04 0.04 0.001
 let isum = i(vsump)-i(vsumn)
@@ -72,11 +85,11 @@ let ifb = dc4.isum
 wrdata gm_chop_crossed.dat iin ifb
 
 * TRANSCONDUCTANCES AT THE SUMMING NODES
-let gm_in_straight_us = 1e6*(dc1.isum[80]-dc1.isum[0])/0.08
-let gm_fb_straight_us = 1e6*(dc2.isum[80]-dc2.isum[0])/0.08
-let gm_in_crossed_us = 1e6*(dc3.isum[80]-dc3.isum[0])/0.08
-let gm_fb_crossed_us = 1e6*(dc4.isum[80]-dc4.isum[0])/0.08
-print gm_in_straight_us gm_fb_straight_us gm_in_crossed_us gm_fb_crossed_us
+let gm_in_state1_us = 1e6*(dc1.isum[80]-dc1.isum[0])/0.08
+let gm_fb_state1_us = 1e6*(dc2.isum[80]-dc2.isum[0])/0.08
+let gm_in_state2_us = 1e6*(dc3.isum[80]-dc3.isum[0])/0.08
+let gm_fb_state2_us = 1e6*(dc4.isum[80]-dc4.isum[0])/0.08
+print gm_in_state1_us gm_fb_state1_us gm_in_state2_us gm_fb_state2_us
 .endc
 
 .end

@@ -40,8 +40,8 @@ voutp vcmx outp 0
 voutn vcmx outn 0
 
 * CORE
-* PH high holds every chopper straight.
-xdut inp inn fbp fbn oip oin ofp ofn dp dn sump sumn outp outn vdd 0 ibc vcms vcmx vdd 0 core
+* The control lines hold state 1, the plain modulator.
+xdut inp inn fbp fbn oip oin ofp ofn dp dn sump sumn outp outn vdd 0 0 vdd 0 vdd vdd 0 ibc vcms vcmx vdd 0 core
 
 .control
 set wr_singlescale

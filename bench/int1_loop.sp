@@ -41,8 +41,8 @@ ebs bs half error2low 0 1
 ebsb bsb half error2low 0 -1
 
 * CORE, CINT AND LOAD
-* PH high holds every chopper straight.
-xdut inp inn fbp fbn drainip drainin drainfp drainfn dp dn sump sumn outpc outnc vdd 0 ibc vcms vcmxc vdd 0 core
+* The control lines hold state 1, the plain modulator.
+xdut inp inn fbp fbn drainip drainin drainfp drainfn dp dn sump sumn outpc outnc vdd 0 0 vdd 0 vdd vdd 0 ibc vcms vcmxc vdd 0 core
 xcint sump sumn x1p x1n 0 cint
 xint2 x1p x1n x2p x2n bs bsb ibi vcmx vdd 0 int2
 cw2p x2p 0 50f

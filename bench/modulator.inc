@@ -12,7 +12,7 @@ cibias ibias 0 1p
 * BRIDGE
 * 5 kohm arms, so 2.5 kohm a side at the bridge common mode. The bridge and the reference
 * pair are excited from the supply and ramp with it. Held at vcm through a supply below 1 V,
-* they forward-bias the chopper switches' PMOS junctions, and ngspice stalled there.
+* they forward-bias the input switches' PMOS junctions, and ngspice stalled there.
 vbp bridgep 0 pwl(0 0 {tramp} {vcm+vin/2})
 vbn bridgen 0 pwl(0 0 {tramp} {vcm-vin/2})
 rbp bridgep inp 2.5k
@@ -41,7 +41,7 @@ vrampmark rampmark 0 pulse(0 0 0 1n 1n 3n 10n {tramp/10n})
 
 xdut inp inn refp refn ibias clk bs vdd 0 gumsigma
 
-* While the supply is below the switches' threshold, the pair gates behind choppers A and B
-* float, and one transient at ff, -40 C and 3.0 V stopped at 1.5 us. A 1 Tohm shunt on every
-* node gives them a path, 2 pA at 2 V.
+* While the supply is below the switches' threshold, the pair gates behind the exchange
+* switches float, and one transient at ff, -40 C and 3.0 V stopped at 1.5 us. A 1 Tohm shunt on
+* every node gives them a path, 2 pA at 2 V.
 .options method=trap reltol=1e-4 rshunt=1e12

@@ -25,10 +25,11 @@ rbn bridgen inn 2.5k noisy=0
 
 * DC SERVO AT THE REFERENCE
 * X1/B sets REFP-REFN through a 0.16 Hz noiseless RC, ahead of the filter, so the filter's
-* own noise reaches the replica gates as it does in the loop
+* own noise reaches the replica gates as it does in the loop. With 1 Gohm and 1 uF the
+* operating point was ill-conditioned, and one mismatch sample ended 11 mV off its servo.
 eservo servo 0 x1p x1n {1/gain_b}
-rservo servo servof 1g noisy=0
-cservo servof 0 1u
+rservo servo servof 1meg noisy=0
+cservo servof 0 1m
 erefp refsp bcm servof 0 0.5
 erefn refsn bcm servof 0 -0.5
 rrefp refsp refp 2
@@ -36,7 +37,7 @@ rrefn refsn refn 2
 
 * CORE, CINT AND FILTER
 * BS held high: the P leg sits on REFP and the N leg on REFN
-xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn x1p x1n vdd 0 ibc vcms vcmx vdd 0 core
+xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn x1p x1n vdd 0 0 vdd 0 vdd vdd 0 ibc vcms vcmx vdd 0 core
 xcint sump sumn x1p x1n 0 cint
 xdac refp refn vdd 0 fbp fbn vdd 0 dac_filter
 

@@ -250,6 +250,120 @@ adds MIM, which the capacitor budget must lose. The row model_snr_chop stands in
 ``signoff/pending`` with its best figure. Chopping still removes the pairs' and the summing-node
 sources' flicker from the band, and the plain mode's 78.3 to 80.6 dB is the figure to compare.
 
+Chopped mode as a pair exchange
+-------------------------------
+
+The gate choppers of the first build turned the replica's gate charge over at every edge
+(finding C3). The chopped mode now exchanges the two pairs instead: pair S (the input pair,
+drains straight) takes the bridge and pair X (the replica, drains crossed) the filter in state
+1, they swap in state 2, and chopper C gives the integrator the sign of the state. At each edge
+the closed path opens, SH joins the pairs' gates for a share gap, C turns inside it, and the new
+path closes. N is 250 (f_ch = 4 kHz), and the first change comes N/2 cycles after CHOP is taken.
+
+The model (``model/loop.py``, ``simulate_chopped``) keeps each pair's own polynomial, offset and
+mismatch included. Over the gap both pairs sit at u = (v_fb + v_in)/2 and their net current is
+held at c*(i_S(u) - i_X(u)) with the new state's sign c. That current is only the pairs' offset
+difference, about 84 nA for 1 mV, so where C turns inside the gap does not matter. When the new
+path closes, C2f gives the kick C_g*(v_fb - u) to the arriving gates, and the bridge recharges
+the other pair from u through 2 x 2.5 kohm. The chopped noise (both pairs, the summing-node
+sources) enters at node D with the state's sign, the unchopped noise rides on the bridge, and
+each tail carries half the gain noise on its own pair, so a pair's gain error alternates with
+the state.
+
+With the parameters of the block simulations (``signoff sim signoff/gumsigma.toml model_chop``,
+extracted core, a fixed 30 ns gap before the gap was taken from the chop clock) the schemes
+compared as follows, SNR from 10 to 500 Hz as the worse of seeds 1 and 1001:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scheme
+     - typical
+     - slow_cold
+     - fast_hot
+   * - gate choppers A, B, C, N = 100 (first build)
+     - 76.4
+     - 80.7
+     - 74.6
+   * - exchange without the share, N = 250
+     - 83.8
+     - 86.4
+     - 79.8
+   * - exchange with the share, N = 250, 30 ns
+     - 87.6
+     - 89.3
+     - 83.3
+   * - no gate charge and no gap (the noise floor)
+     - 90.1
+     - 90.6
+     - 90.0
+
+THD was -86.8, -84.8 and -84.4 dB, the gain error from gate charge 0 (one bit of the
+32000-cycle mean at most over the 20 samples), and the chop tone in the sinc3 words 0 at every
+corner. At each edge three charges in proportion to v_fb - v_in add with one sign: the filter's
+kick (gm*R_dc*C_g/2), the bridge's recharge of the other pair (gm*tau/2) and the current missed
+over the gap (gm*T_gap). At fast_hot, where the ripple is largest, they come to about 4.9, 0.6
+and 2.5 pC/V. Three attempts at fast_hot's 83.3 dB were made in the model:
+
+- a 20 ns gap: 84.6 dB at fast_hot, 87.7 and 88.8 dB at typical and slow_cold;
+- N = 50: 80.0 dB at fast_hot;
+- the share off: 79.8 dB at fast_hot.
+
+A 50 ns gap gives 83.4 dB. The shortest gap is the best scheme, so the chop clock puts the gap
+near the short end of its 20 to 50 ns window at fast_hot. The model leaves out the exchange
+switches' resistance, which adds about 7 % to the charge of an edge at 1.2 kohm.
+
+The figures move with the bit pattern about as much as with the gap. At typical a 9 ps change
+of the gap moved THD from -86.20 to -85.65 dB and SNR from 85.81 to 87.35 dB, so a margin under
+about 1 dB at fast_hot is within that scatter.
+
+Chop clock timing in the model
+------------------------------
+
+The model takes chop_delay and chop_gap from a transient of the chop clock's turn at its own
+corner and sample (``model/decks/chop_turn.sp``). A first deck ran the whole chop clock through
+two state changes with the clock at 5 MHz. It cost 540 to 620 CPU-seconds a corner, because
+the cell needs about 2.4 CPU-seconds a clock cycle at any clock rate, and that would have added
+more than three CPU-hours to CI with the mismatch samples. The state flop, the gap's delay line
+and the drivers are therefore a cell of their own (``chop_clock_turn``), which the deck turns to
+state 2 and back from a NEXT source, with the exchange and chopper C as load. It costs 16
+CPU-seconds.
+
+The gap runs from the rise of SH, when the pairs' gates are joined and their net current stops
+following the input, to the closing of the new path. Before SH rises the gates float at their
+own voltages, so the pairs still deliver the signal. chop_delay is the mean of the two turns'
+delays and chop_gap the longer gap. The plain mode does not run the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SH high (ns)
+     - chop_delay (ns)
+     - chop_gap (ns)
+   * - typical
+     - 26.6
+     - 4.8
+     - 30.9
+   * - slow_cold
+     - 32.1
+     - 4.9
+     - 36.2
+   * - fast_hot
+     - 21.6
+     - 4.8
+     - 25.9
+
+Noise deck servo
+----------------
+
+With the new core's extraction the mismatch draws changed, and sample 7 of the model's
+characterisation failed its operating-point check at full scale (X1 at 138 mV against 50 mV).
+The DC servo of the noise deck ran X1/B into REFP - REFN through 1 Gohm and 1 uF, and the
+operating point left 11 pA of KCL error at the servo node, so the node sat at 0 V while the
+servo asked for 11 mV. With 1 Mohm and 1 mF (the same 0.16 Hz pole) the same sample gives
+8.2 mV at X1. The noise bench and the model's noise deck both use the new values.
+
 Supply ramp stalls with the choppers
 ------------------------------------
 
@@ -305,6 +419,85 @@ um2). The wider fingers met four rules of the kit's deck:
 - NBL.b: the ntap1 cell draws its own nBuLay, so a separate tie needs an nBuLay link.
 - TGO.a: a tie must not cross the edge of its row's thick oxide.
 - M2.b: a tie via within 1 um of a lane via leaves a notch, so tie vias skip those places.
+
+Pair exchange in the core
+-------------------------
+
+The gate choppers A and B are replaced by an exchange of the two pairs (``ip/exchange.spice``),
+ten transmission gates: the state-1 path on PS, the state-2 path on PX and the share on SH.
+Chopper C stays between node D and the summing nodes. Every gate is sized as a switch of
+``ip/chopper.spice`` (10u/0.5u NMOS and 20u/0.5u PMOS). Hand decks at each corner gave the
+switch resistance below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcm 1.4 V
+     - vcm 1.65 V
+     - vcm 1.9 V
+   * - tt, 27 C, 3.3 V
+     - 301 ohm
+     - 346 ohm
+     - 418 ohm
+   * - ss, -40 C, 3.0 V
+     - 396 ohm
+     - 561 ohm
+     - 730 ohm
+   * - ff, 85 C, 3.6 V
+     - 270 ohm
+     - 286 ohm
+     - 311 ohm
+
+- At typical a bridge switch adds 2.4 nV/rtHz a side, against the bridge's own 6.4 nV/rtHz.
+- A pair's differential gate capacitance is 2.65 to 2.73 pF. With the pairs' gates 80.8 mV
+  apart, the share leaves 1.3e-4 of the difference after 20 ns at ss, -40 C, 3.0 V and vcm
+  1.9 V (a time constant of about 2.2 ns), and 3e-7 or less at the other corners.
+- Every gate line holds three equal switches, so the four lines carry equal loads. The
+  extraction gives 315.6, 318.8, 322.6 and 318.6 fF of wiring on sgp, sgn, xgp and xgn.
+
+In the layout the exchange takes the place of choppers A and B at the right of the lower row,
+ten NMOS and ten PMOS switches, each row ordered state-1 path, share, state-2 path. Chopper C
+moved next to the summing-node trunks. The six new control lines would have needed six more
+lanes (7.2 um of height, 100,568 um2), so they share the lanes of six OTA nets whose wiring ends
+left of x = 91 um, and the outline stays at 98,708 um2 (260.0 x 379.6 um). DRC is clean, LVS
+matches 84 devices and 27 ports, and the C-only extraction holds 4026 fF of wiring. The
+square_slip and replica_slip patches were written again for the renamed gate nets.
+
+The state bench ``gm_chop`` holds state 1 (PS and PH high) and state 2 (PX high, PH low) and
+sweeps the bridge and the filter apart over +-40 mV on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worse residual
+     - Transconductance in both states
+     - Polarity errors
+   * - typical
+     - 6.6e-9 %
+     - +-88.58 uS
+     - 0
+   * - slow_cold
+     - 4.8e-9 %
+     - +-93.54 uS
+     - 0
+   * - fast_hot
+     - 1.3e-7 %
+     - +-83.57 uS
+     - 0
+
+With the control lines held in state 1 the other short benches gave the figures of the core
+with gate choppers: gm_match 6.0e-9 % at typical, int1_loop 80.16 dB, 89.4 deg and 71.9 deg at
+typical, and noise at 85 C of 61.9 nV/rtHz at typical and 64.9 at slow_cold, with a filter share
+of 27.7 at fast_hot. The extracted netlist holds four more devices in a new order, so the
+mismatch runs draw anew: gm_match_mc gave 0.0096 % at typical (sample 10) and 0.0125 % at the
+ff, -40 C crossing, against 0.0086 % and 0.0108 % before.
+
+The planted fault ``exchange_slip`` draws the state-2 NMOS switch from FBP onto the xgp line in
+place of sgp. In state 2 it joins the bridge and the filter at xgp and halves both
+transconductances. The residual is 0.134 % at typical, 0.158 % at slow_cold and 0.117 % at
+fast_hot, while state 1 is unchanged.
 
 Noise breakdown written as one table
 ------------------------------------

@@ -6,8 +6,9 @@ plan. Each finding below is a case that they worked through step by step. Findin
 came from the first reading, S1 and S2 from a second reading of the same plan, and T1 and T2
 from a reading of the first cut on transistors, which also ran the loop and the short benches
 at crossings of process, passives, supply, temperature and vcm. U1 came from a run of CI on
-another host, C1 and C2 from a reading of the chopped mode before it was built, and C3 from the
-model of the chopped mode once it was built. No limit was eased to resolve any of them.
+another host, C1 and C2 from a reading of the chopped mode before it was built, C3 from the
+model of the chopped mode once it was built, and C4 to C7 with the revision of C1 from a review
+of the chopped mode as first built, in which one reader checked the pair exchange. No limit was eased to resolve any of them.
 
 The summing-node CMFB trims the pair tails rather than the summing-node PMOS sources (see the
 design notes). The reading of the first cut worked that change through balance, stability,
@@ -149,19 +150,23 @@ start-up and overload and found it sound.
        clock-edge stop back in the CI run of the chopped netlist, so the loop decks are at
        reltol 1e-4 and 20 ns again. The core was drawn with fewer fingers (211 to 143
        extracted devices). The loop bench has 60 minutes, at least twice its wall time with every core
-       busy. The halving stands in ``signoff/pending`` with the three attempts in the design
-       notes.
+       busy, and in CI at d33a260 it took 25 to 28 minutes with every core busy, so the
+       sign-off no longer depends on the host. The halving is no longer sought. Its three
+       attempts stay in the design notes.
      - ``bench/loop.sp`` in ``.ci/run``; CPU per transient idle and loaded in the README
    * - C1
      - The chop tone passes the loop's 200-cycle triangle unless N divides 100, and a divider
-       that starts from any state gives each run another phase.
-     - serious
-     - N = 100 (10 kHz). The chop clock holds PH high while CHOP is low and takes CHOP at a
+       that starts from any state gives each run another phase. Revised: the gain is the
+       difference of two runs with the same chop phase, so the tone cancels in it, and N must
+       divide the decimation (250) so that every sinc3 word is free of the tone.
+     - moderate
+     - N = 250 (4 kHz). The chop clock holds state 1 while CHOP is low and takes CHOP at a
        falling clock edge, so the phase is the same in every run and in the model. The
        chopped loop rows, the agreement and the residual offset through the sinc3 wait for
        the chop clock at the top level (``signoff/pending``).
-     - model tests ``test_square_wave_offset_leaves_nothing_in_the_window_mean`` (N = 50 and
-       100) and ``test_square_wave_offset_leaks_at_64``; rows chop_period, chop_duty,
+     - model tests ``test_offset_difference_leaves_nothing_in_the_words``,
+       ``test_offset_difference_barely_moves_the_two_run_gain`` and
+       ``test_decimator_nulls_a_chop_period_that_divides_250``; rows chop_period, chop_duty,
        chop_reset and chop_first_edge
    * - C2
      - The chopped loop costs more than the plain one, so CI would exceed its CPU budget
@@ -172,13 +177,53 @@ start-up and overload and found it sound.
        fast_hot as a make target, once the chop clock is at the top level.
      - ``.ci/run`` times each configuration; the README records them
    * - C3
-     - Chopper B turns the replica's gate charge (2 x 2.8 pF) over onto the filter's last
-       capacitor at every chop edge, so the filter's 2.3 mV of ripple is sampled at twice
-       f_ch and quantisation noise folds into 10 to 500 Hz. The model gives 75.2 to 82.3 dB
-       against the 84 dB that the chopped mode must reach.
+     - Chopper B turned the replica's gate charge (2 x 2.8 pF) over onto the filter's last
+       capacitor at every chop edge, so the filter's 2.3 mV of ripple was sampled at twice
+       f_ch and quantisation noise folded into 10 to 500 Hz. The model gave 74.6 to 80.7 dB
+       against the 84 dB that the chopped mode must reach, and the gain read high.
      - serious
-     - None found within this architecture. Three recorded attempts (N = 100 against 50, half
-       the gate charge by shorting the gates at each edge, N = 250) each missed at fast_hot
-       (design notes). The row stands in ``signoff/pending`` with its best figure.
-     - row model_snr_chop; model test ``test_gate_charge_reads_high_by_4_fch_c_r``
-
+     - Gate choppers A and B are replaced by an exchange of the two pairs with a share gap
+       (``ip/exchange.spice``), and chopper C stays. No gate reverses, so the kick falls to
+       C_g*(v_fb - u) with u the shared gate voltage and the gate-charge gain error goes. The
+       model gave 87.4, 90.0 and 84.8 dB at typical, slow_cold and fast_hot with the gap of the
+       chop clock's own turn (design notes).
+     - rows model_snr_chop, model_thd_chop and model_thd_chop_mc; model tests
+       ``test_each_edge_kicks_the_filter_by_the_arriving_gates`` and
+       ``test_gate_charge_sets_no_gain_error``; rows gm_chop and gm_chop_polarity on the
+       extracted core in both states; fault ``exchange_slip``
+   * - C4
+     - The IP has no CHOP pin, because with the first chop clock at the top level two loop
+       transients stopped in CI.
+     - serious
+     - Not built yet. The exchange, chopper C and the new chop clock are checked as blocks, and
+       the top level holds state 1. The chop clock at the top level, the stop count, the chopped
+       loop rows, the chopped agreement and the two recorded runs stand in ``signoff/pending``.
+     - ``signoff/pending`` (chop_clock_top_level, loop_chop_rows, model_agree_chop,
+       chopped_offset, chop_start)
+   * - C5
+     - The first chop clock held its state on dynamic nodes for up to 50 us, and a state lasts
+       125 us at N = 250.
+     - moderate
+     - The chop clock is a static ripple counter of seven master-slave toggles with keepers,
+       every stage forced through a strong path while CHOP is low and released at a falling
+       clock edge. With the clock stopped for 150 us, held and running, no node of the cell
+       moves more than the hold row allows.
+     - rows chop_hold, chop_reset and chop_state of the ``chop_clock`` bench at every corner
+   * - C6
+     - A share gap of one clock period lets the ripple in, an input error of r*T_gap at every
+       edge.
+     - serious
+     - The gap comes from two rppd and MIM sections after the falling clock edge, SH high for
+       21.6 ns at fast_hot to 32.1 ns at slow_cold. The gap sits near the short end of its
+       window at fast_hot, where the ripple is largest, and the model takes the gap of the
+       chop clock's turn at each corner.
+     - rows chop_gap_min, chop_gap_max, chop_c_turn and chop_bbm at every corner; model test
+       ``test_gap_of_a_clock_period_lets_the_ripple_in``; ``model/decks/chop_turn.sp``
+   * - C7
+     - A held chop clock costs a loop transient as much CPU as a running one.
+     - moderate
+     - The static divider is held to its seven toggles and the turn logic. It costs about 1.8
+       CPU-seconds a clock cycle alone, so its bench holds one chop period, and the model
+       simulates the turn cell alone. The plain-mode decks at the top level are still to be
+       settled with the chop clock there.
+     - ``.ci/run`` CPU recorded in the README; ``signoff/pending`` (chop_clock_top_level)

@@ -1,21 +1,23 @@
 .include gm_pair.spice
 .include int1_ota.spice
+.include exchange.spice
 .include chopper.spice
 
-.subckt core INP INN FBP FBN OIP OIN OFP OFN DP DN SUMP SUMN OUTP OUTN PH PHB IBC VCMS VCMX VDD VSS
+.subckt core INP INN FBP FBN OIP OIN OFP OFN DP DN SUMP SUMN OUTP OUTN PS PSB PX PXB SH SHB PH PHB IBC VCMS VCMX VDD VSS
 
-* CHOPPERS
-* All three are straight while PH is high. C lies between node D (the pair drains, crossed at
-* the level above, with the summing-node sources and CMFB sense) and the OTA inputs, so the
-* sources' offset and flicker are chopped together with the pairs'.
-xchopa INP INN ingatep ingaten PH PHB VDD VSS chopper
-xchopb FBP FBN fbgatep fbgaten PH PHB VDD VSS chopper
+* PAIR EXCHANGE AND CHOPPER C
+* State 1 (PS and PH high) is the plain modulator: the bridge drives pair S and the filter
+* pair X. State 2 (PX high, PH low) swaps the pairs and crosses C, which lies between node D
+* (the pair drains, S straight and X crossed at the level above, with the summing-node sources
+* and CMFB sense) and the OTA inputs. The signal keeps its sign at the OTA, while the pairs'
+* offset and flicker and those of the sources turn over with C.
+xexchange INP INN FBP FBN sgp sgn xgp xgn PS PSB PX PXB SH SHB VDD VSS exchange
 xchopc DP DN SUMP SUMN PH PHB VDD VSS chopper
 
 * TRANSCONDUCTORS
 * Both tails hang on the summing-node CMFB, so the two pairs always carry equal currents.
-xgmin ingatep ingaten OIP OIN tail VDD VSS gm_pair
-xgmfb fbgatep fbgaten OFP OFN tail VDD VSS gm_pair
+xgmin sgp sgn OIP OIN tail VDD VSS gm_pair
+xgmfb xgp xgn OFP OFN tail VDD VSS gm_pair
 
 * FIRST-INTEGRATOR OTA
 xota SUMP SUMN OUTP OUTN IBC cascn cascp VCMX VDD VSS int1_ota

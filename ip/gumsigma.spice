@@ -11,9 +11,9 @@
 
 * BLOCKS
 xbias IBIAS ibc ibi ibq vcms vcmx VDD VSS bias
-* The pair drains cross onto node D, ahead of chopper C. The choppers are held straight
-* (PH on VDD, PHB on VSS) until the chop clock joins this level.
-xcore INP INN fbp fbn dp dn dn dp dp dn sump sumn x1p x1n VDD VSS ibc vcms vcmx VDD VSS core
+* The pair drains cross onto node D, ahead of chopper C. The control lines hold state 1
+* (PS and PH on VDD, PX and SH on VSS) until the chop clock joins this level.
+xcore INP INN fbp fbn dp dn dn dp dp dn sump sumn x1p x1n VDD VSS VSS VDD VSS VDD VDD VSS ibc vcms vcmx VDD VSS core
 xint2 x1p x1n x2p x2n BS bsb ibi vcmx VDD VSS int2
 xquant x2p x2n CLK BS bsb ibq VDD VSS quantiser
 xdac REFP REFN BS bsb fbp fbn VDD VSS dac_filter

@@ -75,6 +75,7 @@ class Device:
     def __init__(self, x, y, facing, width, height, taps):
         self.x, self.y, self.facing = x, y, facing
         self.width, self.height, self.taps = width, height, taps
+        self.turned = ""   # taps wired to the channel on the other side
 
 
 def footprint(kind, w, l, n):
@@ -161,7 +162,8 @@ def rhigh(w, l, bars, x0, y0, facing, nets):
 
 # CHANNELS
 # Lanes are Metal2, 1.2 um apart. A terminal above a channel drops to its lane on Metal3 and
-# one below rises on Metal4, so drops and rises never meet.
+# one below rises on Metal4, so drops and rises never meet. Nets whose wiring lies apart along
+# the channel may share one lane.
 LANE = 1.2
 
 
@@ -173,7 +175,8 @@ class Channel:
 
     def lane_y(self, net, from_above=False):
         """A net with two lanes takes the upper one for drops and the lower one for rises."""
-        found = [i for i, name in enumerate(self.lanes) if name == net]
+        found = [i for i, names in enumerate(self.lanes)
+                 if net in (names if isinstance(names, tuple) else (names,))]
         if not found:
             raise KeyError(f"{net} has no lane in channel {self.name}")
         return self.y + LANE * ((found[-1] if from_above else found[0]) + 1)
@@ -204,10 +207,10 @@ GAP = 1.5     # between devices in a row
 # Pair fingers of 20u/22.8u on a point-symmetric Latin square: every row and column holds one
 # finger of each device, and all four centroids fall on the array's centre.
 FINGERS = {
-    "A": {"d": "OIP", "g": "ingatep", "s": "gmin.source"},
-    "B": {"d": "OIN", "g": "ingaten", "s": "gmin.source"},
-    "C": {"d": "OFP", "g": "fbgatep", "s": "gmfb.source"},
-    "D": {"d": "OFN", "g": "fbgaten", "s": "gmfb.source"},
+    "A": {"d": "OIP", "g": "sgp", "s": "gmin.source"},
+    "B": {"d": "OIN", "g": "sgn", "s": "gmin.source"},
+    "C": {"d": "OFP", "g": "xgp", "s": "gmfb.source"},
+    "D": {"d": "OFN", "g": "xgn", "s": "gmfb.source"},
 }
 SQUARE = ["ABCD", "CDAB", "BADC", "DCBA"]
 DUMMY = {"d": "VSS", "g": "VSS", "s": "VSS"}
@@ -294,32 +297,42 @@ TAPS = {"xtailsn": {"d": 1.4},          # clears the lane via of xsensesn's sour
         "xsrcn": {"d": 33.8},           # clears the lane via of xsensesp's drain
         "xsdiode": {"s": 0.5}}          # clears xrsrcn's VDD end
 
-# Chopper switches (drain, gate, source), the quads of chopper.spice in one finger each.
-# Every quad runs straight P, crossed P, crossed N and straight N, so that it is its own
-# mirror image with P and N exchanged. A and B face up and C faces down, so that all of them
-# take their gates from the lower channel.
-CHOP_LOW_N = [
-    ("xchopa.xnsp", "nmosHV", 10, 0.5, 1, ("INP", "PH", "ingatep")),
-    ("xchopa.xnxp", "nmosHV", 10, 0.5, 1, ("INP", "PHB", "ingaten")),
-    ("xchopa.xnxn", "nmosHV", 10, 0.5, 1, ("INN", "PHB", "ingatep")),
-    ("xchopa.xnsn", "nmosHV", 10, 0.5, 1, ("INN", "PH", "ingaten")),
+# Switches (drain, gate, source) in one finger each: the transmission gates of exchange.spice
+# and chopper C's quad. Both exchange rows run the state-1 path, the share and the state-2 path
+# in the same order, so every pair gate line takes three switches of each row. The share
+# switches join two gate lines, so their drains turn down to the channel below as well. C's
+# quad runs straight P, crossed P, crossed N and straight N, so that it is its own mirror image
+# with P and N exchanged. The exchange faces up and C faces down, so that all of them take their
+# gates from the lower channel.
+EXCHANGE_N = [
+    ("xexchange.xn1inp", "nmosHV", 10, 0.5, 1, ("INP", "PS", "sgp")),
+    ("xexchange.xn1fbp", "nmosHV", 10, 0.5, 1, ("FBP", "PS", "xgp")),
+    ("xexchange.xn1fbn", "nmosHV", 10, 0.5, 1, ("FBN", "PS", "xgn")),
+    ("xexchange.xn1inn", "nmosHV", 10, 0.5, 1, ("INN", "PS", "sgn")),
+    ("xexchange.xnsharep", "nmosHV", 10, 0.5, 1, ("xgp", "SH", "sgp")),
     None,
-    ("xchopb.xnsp", "nmosHV", 10, 0.5, 1, ("FBP", "PH", "fbgatep")),
-    ("xchopb.xnxp", "nmosHV", 10, 0.5, 1, ("FBP", "PHB", "fbgaten")),
-    ("xchopb.xnxn", "nmosHV", 10, 0.5, 1, ("FBN", "PHB", "fbgatep")),
-    ("xchopb.xnsn", "nmosHV", 10, 0.5, 1, ("FBN", "PH", "fbgaten")),
+    ("xexchange.xnsharen", "nmosHV", 10, 0.5, 1, ("xgn", "SH", "sgn")),
+    ("xexchange.xn2inp", "nmosHV", 10, 0.5, 1, ("INP", "PX", "xgp")),
+    ("xexchange.xn2fbp", "nmosHV", 10, 0.5, 1, ("FBP", "PX", "sgp")),
+    ("xexchange.xn2fbn", "nmosHV", 10, 0.5, 1, ("FBN", "PX", "sgn")),
+    ("xexchange.xn2inn", "nmosHV", 10, 0.5, 1, ("INN", "PX", "xgn")),
 ]
-CHOP_LOW_P = [
-    ("xchopa.xpsp", "pmosHV", 20, 0.5, 1, ("INP", "PHB", "ingatep")),
-    ("xchopa.xpxp", "pmosHV", 20, 0.5, 1, ("INP", "PH", "ingaten")),
-    ("xchopa.xpxn", "pmosHV", 20, 0.5, 1, ("INN", "PH", "ingatep")),
-    ("xchopa.xpsn", "pmosHV", 20, 0.5, 1, ("INN", "PHB", "ingaten")),
+EXCHANGE_P = [
+    ("xexchange.xp1inp", "pmosHV", 20, 0.5, 1, ("INP", "PSB", "sgp")),
+    ("xexchange.xp1fbp", "pmosHV", 20, 0.5, 1, ("FBP", "PSB", "xgp")),
+    ("xexchange.xp1fbn", "pmosHV", 20, 0.5, 1, ("FBN", "PSB", "xgn")),
+    ("xexchange.xp1inn", "pmosHV", 20, 0.5, 1, ("INN", "PSB", "sgn")),
+    ("xexchange.xpsharep", "pmosHV", 20, 0.5, 1, ("xgp", "SHB", "sgp")),
     None,
-    ("xchopb.xpsp", "pmosHV", 20, 0.5, 1, ("FBP", "PHB", "fbgatep")),
-    ("xchopb.xpxp", "pmosHV", 20, 0.5, 1, ("FBP", "PH", "fbgaten")),
-    ("xchopb.xpxn", "pmosHV", 20, 0.5, 1, ("FBN", "PH", "fbgatep")),
-    ("xchopb.xpsn", "pmosHV", 20, 0.5, 1, ("FBN", "PHB", "fbgaten")),
+    ("xexchange.xpsharen", "pmosHV", 20, 0.5, 1, ("xgn", "SHB", "sgn")),
+    ("xexchange.xp2inp", "pmosHV", 20, 0.5, 1, ("INP", "PXB", "xgp")),
+    ("xexchange.xp2fbp", "pmosHV", 20, 0.5, 1, ("FBP", "PXB", "sgp")),
+    ("xexchange.xp2fbn", "pmosHV", 20, 0.5, 1, ("FBN", "PXB", "sgn")),
+    ("xexchange.xp2inn", "pmosHV", 20, 0.5, 1, ("INN", "PXB", "xgn")),
 ]
+SHARES = ("xexchange.xnsharep", "xexchange.xnsharen", "xexchange.xpsharep", "xexchange.xpsharen")
+TURNED = {name: "d" for name in SHARES}
+TAPS.update({name: {"s": 0.4} for name in SHARES})   # clears the drain's drop
 CHOP_HIGH_N = [
     ("xchopc.xnsp", "nmosHV", 10, 0.5, 1, ("SUMP", "PH", "DP")),
     ("xchopc.xnxp", "nmosHV", 10, 0.5, 1, ("SUMN", "PHB", "DP")),
@@ -333,9 +346,10 @@ CHOP_HIGH_P = [
     ("xchopc.xpsn", "pmosHV", 20, 0.5, 1, ("SUMN", "PHB", "DN")),
 ]
 
-# Lanes of each channel, bottom up. Both pair sources sit between two VSS lanes, and the
-# chopper clocks between a VSS and a VDD lane, apart from the signal lanes.
-PAIR_LANES = ["VSS", "ingatep", "ingaten", "fbgatep", "fbgaten", "OIP", "OIN", "OFP", "OFN"]
+# Lanes of each channel, bottom up. Both pair sources sit between two VSS lanes, and chopper
+# C's clocks between a VSS and a VDD lane, apart from the signal lanes. The exchange's control
+# lines share the lanes of OTA nets that end left of it.
+PAIR_LANES = ["VSS", "sgp", "sgn", "xgp", "xgn", "OIP", "OIN", "OFP", "OFN"]
 SOURCE_LANES = ["VSS", "gmin.source", "gmfb.source", "VSS"]
 LANES = {
     "array0": ["VSS", "OUTN", "OUTP"],
@@ -344,10 +358,11 @@ LANES = {
     "array3": SOURCE_LANES + ["tail"],
     "array4": PAIR_LANES,
     "array5": SOURCE_LANES,
-    "array6": ["VSS", "OUTP", "OUTN", "VSS", "ingatep", "ingaten", "fbgatep", "fbgaten", "VDD"],
-    "lower": ["VSS", "IBC", "cascp", "sourcegate", "cnbase", "tail", "ota.sinkp", "ota.common",
-              "ota.sinkn", "ota.degsp", "ota.degrp", "ota.degrn", "ota.degsn", "comsp", "comsn",
-              "INP", "INN", "FBP", "FBN", "VSS", "PH", "PHB", "VDD", "SUMP", "SUMN"],
+    "array6": ["VSS", "OUTP", "OUTN", "VSS", "sgp", "sgn", "xgp", "xgn", "VDD"],
+    "lower": ["VSS", "IBC", "cascp", "sourcegate", "cnbase", "tail", ("ota.sinkp", "PS"),
+              ("ota.common", "PSB"), ("ota.sinkn", "PX"), ("ota.degsp", "PXB"), ("ota.degrp", "SH"),
+              ("ota.degrn", "SHB"), "ota.degsn", "comsp", "comsn", "INP", "INN", "FBP", "FBN", "VSS",
+              "PH", "PHB", "VDD", "SUMP", "SUMN"],
     "middle": ["VSS", "OUTP", "OUTN", "VCMX", "VCMS", "VDD", "SUMP", "SUMN", "DP", "DN",
                "ota.foldp", "ota.foldn", "ota.ref", "ota.sense", "sensesum", "cascn", "sourcegate",
                "cascp", "pref", "tail", "VDD"],
@@ -358,14 +373,15 @@ LANES = {
 # Trunks are Metal3 columns left of the rows that join the lanes of one net. Nets of the
 # array and nets of the rows above it share a column.
 TRUNK_COLUMNS = [["OUTP"], ["OUTN"], ["VSS"], ["tail"], ["gmin.source", "VDD"],
-                 ["gmfb.source", "cascp"], ["ingatep", "cascn"], ["ingaten", "cnbase"],
-                 ["fbgatep", "pref"], ["fbgaten", "sourcegate"], ["OIP", "INP"], ["OIN", "INN"],
+                 ["gmfb.source", "cascp"], ["sgp", "cascn"], ["sgn", "cnbase"],
+                 ["xgp", "pref"], ["xgn", "sourcegate"], ["OIP", "INP"], ["OIN", "INN"],
                  ["OFP", "FBP"], ["OFN", "FBN"], ["PH"], ["PHB"]]
 TRUNKS = {net: [0.6 + k * LANE] for k, nets in enumerate(TRUNK_COLUMNS) for net in nets}
 TRUNKS["gmin.source"].append(XA + 5 * UNIT + FINGER_X + 1.2)
 TRUNKS["gmfb.source"].append(XA + 5 * UNIT + FINGER_X + 2.4)
 PORTS = ["INP", "INN", "FBP", "FBN", "OIP", "OIN", "OFP", "OFN", "DP", "DN", "SUMP", "SUMN", "OUTP",
-         "OUTN", "PH", "PHB", "IBC", "VCMS", "VCMX", "VDD", "VSS"]
+         "OUTN", "PS", "PSB", "PX", "PXB", "SH", "SHB", "PH", "PHB", "IBC", "VCMS", "VCMX", "VDD",
+         "VSS"]
 
 
 # PLACEMENT
@@ -394,6 +410,7 @@ def row(specs, y_bottom, facing, below, above, centres=None, start=XA):
             else:
                 y0 = y_bottom + (BELOW if facing == "up" else ABOVE)
                 device = mos(kind, w, l, n, x, y0, facing, dict(zip("dgs", nets)), TAPS.get(name))
+                device.turned = TURNED.get(name, "")
             devices.append(device)
             placed.append((device, below, above))
             x += width + GAP
@@ -458,11 +475,12 @@ x0, _, x1, _ = extent(array)
 for r in range(6):
     channels[f"array{r}"].ties = [("ptap1", "VSS", x0, x1)]
 
-# OTA, bias and CMFB rows, with choppers A and B right of the lower row and C right of the
+# OTA, bias and CMFB rows, with the exchange right of the lower row and chopper C right of the
 # upper one
 n_low, middles = row(N_LOW, y, "up", "array6", "lower")
-low_n, _ = row(CHOP_LOW_N, y, "up", "array6", "lower", start=extent(n_low)[2] + 3.0)
-low_p, _ = row(CHOP_LOW_P, y, "up", "array6", "lower", start=extent(low_n)[2] + 5.0)
+low_n, _ = row(EXCHANGE_N, y, "up", "array6", "lower", start=extent(n_low)[2] + 3.0)
+low_p, _ = row(EXCHANGE_P, y, "up", "array6", "lower", start=extent(low_n)[2] + 5.0)
+assert extent(low_p)[2] + 2.5 < x1 + 1.4, "the exchange reaches the capacitor taps"
 thick_oxide(n_low + low_n + low_p)
 island(low_p, "array6")
 channels["array6"].ties.append(("ptap1", "VSS", XA, extent(low_n)[2]))
@@ -471,11 +489,10 @@ y += channels["lower"].height
 n_high, _ = row(N_HIGH, y, "up", "lower", "middle", centres=middles[1:])
 x_trunk = extent(n_high)[2] + 1.8   # summing nodes, from chopper C's drains up to the OTA
 TRUNKS.update({"SUMP": [x_trunk], "SUMN": [x_trunk + LANE]})
-# C stands over B's NMOS and A's PMOS, whose gate nets repeat in the same order, so that the
-# gates of both rows meet on shared lane vias.
-assert low_n[4].x > x_trunk + LANE + 1.5, "chopper C reaches the summing-node trunks"
-high_n, _ = row(CHOP_HIGH_N, y, "down", "lower", "middle", start=low_n[4].x)
-high_p, _ = row(CHOP_HIGH_P, y, "down", "lower", "middle", start=low_p[0].x)
+# C drops to the upper lanes of the channel below it and the exchange rises to the lower ones,
+# so the two need no common places.
+high_n, _ = row(CHOP_HIGH_N, y, "down", "lower", "middle", start=x_trunk + LANE + 3.0)
+high_p, _ = row(CHOP_HIGH_P, y, "down", "lower", "middle", start=extent(high_n)[2] + 5.0)
 thick_oxide(n_high + high_n + high_p)
 island(high_p, "lower")
 channels["lower"].ties.append(("ptap1", "VSS", XA, extent(low_n + high_n)[2]))
@@ -527,6 +544,8 @@ for device, below, above in placed:
             channel = below if key == "s" else above
         else:
             channel = above if key == "s" else below
+        if key in device.turned:
+            channel = below if channel == above else above
         connect(tap, channels[channel])
 for tap, channel in cap_taps:
     connect(tap, channels[channel])
@@ -558,10 +577,12 @@ for net, xs in TRUNKS.items():
             channel.points[key].append(x)
 
 # Both pair sources get lanes of one length in every channel they share, because a
-# difference of 0.4 ohm in their wiring is already 5 uV of offset. Both sides of every
-# chopper do as well, so that their switches' charge meets equal wiring.
-for pair in (("gmin.source", "gmfb.source"), ("ingatep", "ingaten"), ("fbgatep", "fbgaten"),
-             ("INP", "INN"), ("FBP", "FBN"), ("DP", "DN"), ("SUMP", "SUMN"), ("PH", "PHB")):
+# difference of 0.4 ohm in their wiring is already 5 uV of offset. The two sides of every
+# switched line do as well, so that the switches' charge meets equal wiring, and the four pair
+# gate lines carry equal loads.
+for pair in (("gmin.source", "gmfb.source"), ("sgp", "sgn", "xgp", "xgn"), ("INP", "INN"),
+             ("FBP", "FBN"), ("DP", "DN"), ("SUMP", "SUMN"), ("PS", "PSB"), ("PX", "PXB"),
+             ("SH", "SHB"), ("PH", "PHB")):
     for channel in channels.values():
         keys = [key for key in channel.points if key[0] in pair]
         span = [x for key in keys for x in channel.points[key]]

@@ -33,7 +33,6 @@ INCLUDE = re.compile(r"\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 RAMP = re.compile(r"\s*\.param\s+tramp\s*=\s*(\S+)\s*$", re.IGNORECASE)
 CHOP_RISE = re.compile(r"\s*\.param\s+tchop\s*=\s*(\S+)\s*$", re.IGNORECASE)
 CHOP_RAMP = re.compile(r"\s*\.param\s+tchopramp\s*=\s*(\S+)\s*$", re.IGNORECASE)
-CHOP_LATENCY = 50  # falling edges from the one that takes CHOP to the chop clock's first edge
 CHOP = re.compile(r"\s*\.param\s+chop\s*=\s*\S+\s*$", re.IGNORECASE)
 EXPONENT = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
 
@@ -95,16 +94,16 @@ def ramp_end():
     return stimulus_value(RAMP, "tramp")
 
 
-def first_chop_cycle(fs):
+def first_chop_cycle(fs, divide):
     """Cycle, counted from the first rising edge at the end of the ramp, whose falling edge
     brings the first chop edge. CHOP is taken at the first falling edge after the middle of
-    its rise."""
+    its rise, and the chop clock's first edge comes N/2 falling edges later."""
     ramp = ramp_end()
     rise = stimulus_value(CHOP_RISE, "tchop") + stimulus_value(CHOP_RAMP, "tchopramp") / 2
     taken = math.floor((rise - ramp) * fs - 0.5) + 1
     if rise < ramp:
         raise DataError(f"{STIMULUS}: CHOP rises at {rise:g} s, before the end of the ramp")
-    return taken + CHOP_LATENCY
+    return taken + divide // 2
 
 
 def analysis():
@@ -203,13 +202,14 @@ def model_bits(folder, vin, chop=False, divide=None):
     """
     # The loop deck has no noise sources, so the model runs noiseless too.
     try:
-        parameters = characterise(folder)
+        parameters = characterise(folder, chop=chop)
     except Exception as error:
         raise DataError(f"block characterisation in {folder} failed: {error}") from None
     if chop:
-        parameters = parameters.replace(chop=True, chop_first=first_chop_cycle(parameters.fs))
+        parameters = parameters.replace(chop=True)
         if divide is not None:
             parameters = parameters.replace(chop_divide=divide)
+        parameters = parameters.replace(chop_first=first_chop_cycle(parameters.fs, parameters.chop_divide))
     try:
         bits = simulate(parameters, vin, SETTLE + CYCLES + 1, noise=False).bits
     except Exception as error:

@@ -14,11 +14,14 @@ RECORD = 2 ** 17
 SIGNAL_BIN = 13  # 99.2 Hz at 1 MHz
 AMPLITUDE = 0.040
 
-# CHOPPED MODE AT DC
-# the record holds whole chop periods for N = 50 and 100 and whole words of the decimator
+# CHOPPED MODE
+# The record at DC holds whole chop periods for N = 10, 50 and 250 and whole words of the
+# decimator. Two seeds of a 2^17 record gave SNRs up to 2.7 dB apart, so the SNR is the worse
+# of two seeds.
 DC_INPUT = 0.032
 DC_SETTLE = 4000
 DC_RECORD = 32000
+SECOND_SEED = 1000  # added to the first
 
 
 def sine(parameters, amplitude=AMPLITUDE, signal_bin=SIGNAL_BIN, record=RECORD):
@@ -69,11 +72,15 @@ def word_tone(bits, divide):
 
 
 def chop_figures(parameters, seed=1, amplitude=AMPLITUDE):
-    """The figures of the plain mode for the chopped loop, and its gain error from gate charge,
-    X1 ripple and chop tone, read at DC over whole chop periods.
+    """The figures of the plain mode for the chopped loop with the SNR of two seeds, and its gain
+    error from gate charge, X1 ripple and chop tone, read at DC over whole chop periods.
     """
     p = parameters
     results = figures(p, seed, amplitude)
+    second = simulate(p, sine(p, amplitude), SETTLE + RECORD, seed=seed + SECOND_SEED, noise=True)
+    seeds = (results["snr_db"], snr_db(second.bits[SETTLE:], SIGNAL_BIN, p.fs))
+    results.update({"snr_db": min(seeds), "snr_first_seed_db": seeds[0], "snr_second_seed_db": seeds[1]})
+
     run = simulate(p, DC_INPUT, DC_SETTLE + DC_RECORD, noise=False)
     uncharged = simulate(p.replace(gate_in=0.0, gate_fb=0.0), DC_INPUT, DC_SETTLE + DC_RECORD, noise=False)
     window = slice(DC_SETTLE, DC_SETTLE + DC_RECORD)
@@ -93,17 +100,23 @@ def measure(argv):
     parser = Parser(prog="model.bench")
     parser.add_argument("--chop", action="store_true", help="CHOP high")
     parser.add_argument("--divide", type=int, help="chop divider N (with --chop)")
+    parser.add_argument("--gap", type=float, help="share gap in s (with --chop)")
+    parser.add_argument("--no-share", action="store_true", help="gates not joined over the gap (with --chop)")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise DataError("runs as a command bench, in SIGNOFF_DIR")
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     report = {}
-    parameters = characterise.characterise(folder, report)
+    parameters = characterise.characterise(folder, report, chop=args.chop)
     if args.chop:
         parameters = parameters.replace(chop=True)
         if args.divide is not None:
             parameters = parameters.replace(chop_divide=args.divide)
+        if args.gap is not None:
+            parameters = parameters.replace(chop_gap=args.gap)
+        if args.no_share:
+            parameters = parameters.replace(chop_share=False)
     parameters.to_json(os.path.join(folder, "parameters.json"))
     try:
         results = chop_figures(parameters, seed=seed) if args.chop else figures(parameters, seed=seed)

@@ -40,6 +40,7 @@ LADDER_ERROR = 0.01  # largest relative error of the ladder's transfer function
 LADDER_IMPEDANCE_ERROR = 0.05
 
 NGSPICE_ERROR = re.compile(r"\berror\b|aborted|timestep too small", re.IGNORECASE)
+RELATIVE_INCLUDE = re.compile(r"^\.include[ \t]+([^\s\"/]\S*)[ \t]*$", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(DataError):
@@ -100,14 +101,23 @@ class Setup:
 
 # SIMULATION
 def render(deck, header, netlist):
-    """The deck template with the signoff header and netlist filled in."""
-    text = (DECKS / deck).read_text()
+    """The deck template with the signoff header and netlist filled in, and every other include
+    taken from the template's folder."""
+    template = DECKS / deck
+    text = template.read_text()
     for token, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
         line = f".include {token}\n"
         if text.count(line) != 1:
-            raise DataError(f"{DECKS / deck} must include {token} exactly once")
+            raise DataError(f"{template} must include {token} exactly once")
         text = text.replace(line, f'.include "{path}"\n')
-    return text
+
+    def absolute(match):
+        path = (template.parent / match.group(1)).resolve()
+        if not path.is_file():
+            raise DataError(f"{template} includes {match.group(1)}, which is not a file")
+        return f'.include "{path}"'
+
+    return RELATIVE_INCLUDE.sub(absolute, text)
 
 
 def simulate(deck, folder, setup, outputs, cpu=None):
@@ -407,6 +417,77 @@ def quantiser(folder, setup, cpu=None):
         return measure_quantiser(table.scale, table.real("clk"), table.real("bs"), table.real("x2"), setup.vdd)
 
 
+# CHOP CLOCK
+def measure_chop_turn(time, vdd, clock, ps, px, sh, ph):
+    """Delay and share gap of the chop clock's turn from state 1 to 2 and back.
+
+    Returns (delays, gaps), a value for each turn at mid-rail: the delay runs from the falling
+    clock edge to the rise of SH, when the pairs' gates are joined and their net current stops
+    following the input, and the gap from there to the closing of the new exchange path.
+    """
+    time, vdd, clock, ps, px, sh, ph = (np.asarray(values, dtype=float)
+                                        for values in (time, vdd, clock, ps, px, sh, ph))
+    if np.any(np.diff(time) < 0):
+        raise DataError("time does not increase")
+
+    def edges(values, rising):
+        return crossings(time, values - vdd / 2, 0.0, rising)
+
+    falls = edges(clock, False)
+    if len(falls) < 2:
+        raise DataError(f"{len(falls)} falling clock edges are too few")
+    period = float(np.median(np.diff(falls)))
+    lines = {"PS": ps, "PX": px}
+    share_rises, share_falls = edges(sh, True), edges(sh, False)
+    phase = {"PS": edges(ph, False), "PX": edges(ph, True)}
+
+    delays, gaps = [], []
+    closed, moment = "PS", falls[0]
+    for _ in range(2):
+        other = "PX" if closed == "PS" else "PS"
+        openings = edges(lines[closed], False)
+        closings = edges(lines[other], True)
+        openings, closings = openings[openings > moment], closings[closings > moment]
+        if len(openings) == 0 or len(closings) == 0:
+            raise DataError(f"{closed} does not open and {other} close after {moment:.6g} s")
+        opening, closing = openings[0], closings[0]
+        if closing < opening:
+            raise DataError(f"{other} closes at {closing:.6g} s before {closed} opens")
+        edge = falls[falls < opening]
+        if len(edge) == 0 or opening - edge[-1] > period / 2:
+            raise DataError(f"{closed} opens at {opening:.6g} s, not just after a falling clock edge")
+
+        def inside(moments, begin=opening, stop=closing):
+            return moments[(moments > begin) & (moments < stop)]
+
+        share_on, share_off = inside(share_rises), inside(share_falls)
+        if len(share_on) != 1 or len(share_off) != 1 or share_off[0] < share_on[0]:
+            raise DataError(f"SH does not rise and fall once inside the turn at {opening:.6g} s")
+        turning = inside(phase[closed], share_on[0], share_off[0])
+        if len(turning) != 1:
+            raise DataError(f"PH does not turn {'low' if closed == 'PS' else 'high'} once while SH is high "
+                            f"in the turn at {opening:.6g} s")
+        delays.append(share_on[0] - edge[-1])
+        gaps.append(closing - share_on[0])
+        closed, moment = other, closing
+    return delays, gaps
+
+
+def chop_turn(folder, setup, cpu=None, report=None):
+    """chop_delay, the mean delay of both turns, and chop_gap, the longer gap."""
+    simulate("chop_turn.sp", folder, setup, ["chop_turn.dat"], cpu)
+    table = Table(str(Path(folder) / "chop_turn.dat"))
+    with about(table.path):
+        delays, gaps = measure_chop_turn(table.increasing_scale(strict=False),
+                                         *(table.real(name) for name in ("vdd", "clk", "ps", "px", "sh", "ph")))
+    delay, gap = float(np.mean(delays)), float(max(gaps))
+    if report is not None:
+        report.update({"chop_delay_ns": 1e9 * delay, "chop_gap_ns": 1e9 * gap})
+        for index, (one_delay, one_gap) in enumerate(zip(delays, gaps), start=1):
+            report.update({f"chop_delay_{index}_ns": 1e9 * one_delay, f"chop_gap_{index}_ns": 1e9 * one_gap})
+    return delay, gap
+
+
 # NOISE
 def class_noise(raw, netlist, labels):
     """White floor and flicker coefficient of each named class of the core's devices, input-referred."""
@@ -437,11 +518,12 @@ def noise(folder, setup, cpu=None):
 
 
 # ALL BLOCKS
-def characterise(folder, report=None):
+def characterise(folder, report=None, chop=False):
     """Parameters of the loop equations from block simulations at signoff's corner and sample.
 
     report, when given a dict, receives the CPU seconds of each deck and gm_match's residual
-    computed from the pair sweeps.
+    computed from the pair sweeps. With chop, a run of the chop clock's turn gives chop_delay
+    and chop_gap, which the plain loop does not use, and report receives them in ns.
     """
     setup = Setup.from_environment()
     folder = Path(folder)
@@ -456,6 +538,9 @@ def characterise(folder, report=None):
     r1, c1, r2, c2f, filter_gain = reconstruction_filter(folder, setup, cpu)
     quantiser_offset, quantiser_delay = quantiser(folder, setup, cpu)
     noise_white, noise_flicker, noise_split = noise(folder, setup, cpu)
+    chop_timing = {}
+    if chop:
+        chop_timing["chop_delay"], chop_timing["chop_gap"] = chop_turn(folder, setup, cpu, details)
 
     if report is not None:
         report.update(details)
@@ -469,7 +554,7 @@ def characterise(folder, report=None):
         quantiser_offset=quantiser_offset, quantiser_delay=quantiser_delay,
         noise_white=noise_white, noise_flicker=noise_flicker,
         corner=setup.corner, seed=setup.seed,
-        gate_in=gate_in, gate_fb=gate_fb, **noise_split)
+        gate_in=gate_in, gate_fb=gate_fb, **noise_split, **chop_timing)
 
 
 def figures(parameters):

@@ -5,6 +5,10 @@ from scipy.linalg import expm
 
 POINTS = 8  # filter solution points in each half of a cycle, so 16 a cycle
 
+# Gauss-Legendre points on 0 to 1, exact for the bridge's recharge of a 7th-order pair
+GAUSS_NODES, GAUSS_WEIGHTS = np.polynomial.legendre.leggauss(8)
+GAUSS_NODES, GAUSS_WEIGHTS = (GAUSS_NODES + 1) / 2, GAUSS_WEIGHTS / 2
+
 
 @dataclasses.dataclass
 class Run:
@@ -12,7 +16,7 @@ class Run:
     x1: np.ndarray              # X1 at each decision, V
     x2: np.ndarray              # X2 at each decision, V
     feedback: np.ndarray        # FBP - FBN at each decision, V
-    sign: np.ndarray = None     # chopping sign after the chop edge of each cycle, chopped mode only
+    sign: np.ndarray = None     # state after the chop edge of each cycle (+1 state 1, -1 state 2), chopped mode only
 
 
 # TRANSCONDUCTORS
@@ -92,9 +96,12 @@ def quantiser(parameters, x2):
     return 1 if x2 + parameters.quantiser_offset > 0 else -1
 
 
-# CHOPPER
+# CHOPPED MODE
 def chop_sign(parameters, cycles):
-    """Chopping sign of each cycle after its chop edge; the divider holds +1 until its first edge."""
+    """State of each cycle after its chop edge, +1 for state 1 and -1 for state 2.
+
+    The divider holds state 1 until its first edge.
+    """
     p = parameters
     half = p.chop_divide // 2
     first = half if p.chop_first is None else p.chop_first
@@ -107,34 +114,34 @@ def chop_sign(parameters, cycles):
     return np.where(turns % 2 == 0, 1, -1).astype(np.int8)
 
 
-def chopped_pair(coefficients, sign):
-    """Coefficients of sign*i(sign*v), so that a pair behind its choppers is one polynomial again."""
-    return [float(c) * sign ** (order + 1) for order, c in enumerate(coefficients)]
+def share_gap(parameters):
+    """Start and end of the share gap as offsets in their clock cycles, and the cycles from one to the other.
 
-
-def bridge_charge(parameters, bridge, sign, gate_noise):
-    """Charge that the input pair loses while the bridge recharges its gates after a chop edge.
-
-    The gates start from the old polarity and settle to sign*bridge with tau = 2*R_bridge*C_gate,
-    so the loss is tau * integral over x of [i(sign*bridge*(1 - 2x)) - i(sign*bridge)]/x from 0 to 1.
+    Offsets are rounded to 1 fs, so that a gap of whole clock periods ends on its own grid point.
     """
     p = parameters
-    tau = 2 * p.bridge_resistance * p.gate_in
-    nodes, weights = np.polynomial.legendre.leggauss(8)
-    x, weights = (nodes + 1) / 2, weights / 2
-    target = (sign * bridge)[:, None]
-    settled = transconductor(p.pair_in, target + gate_noise[:, None])
-    swing = transconductor(p.pair_in, target * (1 - 2 * x) + gate_noise[:, None])
-    return sign * tau * np.sum(weights * (swing - settled) / x, axis=1)
+    period = 1 / p.fs
+    start = period / 2 + p.chop_delay
+    if not 0 < start < period:
+        raise ValueError(f"chop delay {p.chop_delay:g} s does not fit in half a clock period")
+    length = (p.chop_divide // 2) * period
+    if not 0 < p.chop_gap < length:
+        raise ValueError(f"share gap {p.chop_gap:g} s does not fit in a state of {length:g} s")
+    lapse = int(np.floor((start + p.chop_gap) / period + 1e-9))
+    end = start + p.chop_gap - lapse * period
+    return round(start, 15), max(round(end, 15), 0.0), lapse
 
 
-def replica_share(parameters):
-    """Factor on C2f's voltage as chopper B turns the replica's gate charge over.
+def bridge_charge(parameters, coefficients, capacitance, start, target):
+    """Charge that a pair loses while the bridge recharges its gates from start to target.
 
-    The fitted C2f includes the replica's gates, whose charge C_gate*v changes sign at the edge.
+    The gates settle with tau = 2*R_bridge*C_gate, so the loss is
+    tau * integral over x of [i(target + (start - target)*x) - i(target)]/x from 0 to 1.
+    The exchange switches' resistance is left out of tau.
     """
-    p = parameters
-    return 1 - 2 * p.gate_fb / p.c2f
+    tau = 2 * parameters.bridge_resistance * capacitance
+    swing = transconductor(coefficients, target + (start - target) * GAUSS_NODES) - transconductor(coefficients, target)
+    return float(tau * np.sum(GAUSS_WEIGHTS * swing / GAUSS_NODES))
 
 
 # LOOP
@@ -215,67 +222,85 @@ def simulate(parameters, vin, cycles, seed=1, noise=True, start_bit=1):
 
 
 def simulate_chopped(parameters, vin, cycles, seed=1, noise=True, start_bit=1):
-    """The chopped modulator from rest at the first rising clock edge, CHOP high from the start."""
+    """The chopped modulator from rest at the first rising clock edge, CHOP high from the start.
+
+    Pair S (pair_in, drains straight) and pair X (pair_fb, drains crossed) take the bridge and
+    the filter in state 1 and the filter and the bridge in state 2, and chopper C gives the
+    integrator the sign of the state.
+    """
     p = parameters
     period = 1 / p.fs
     early = period / 2 + p.quantiser_delay  # BS moves this long after the rising edge
-    edge = period / 2 + p.chop_delay  # and the choppers this long
     if not 0 < early < period:
         raise ValueError(f"quantiser delay {p.quantiser_delay:g} s does not fit in half a clock period")
-    if not 0 < edge < period:
-        raise ValueError(f"chop delay {p.chop_delay:g} s does not fit in half a clock period")
+    early = round(early, 15)
     after = chop_sign(p, cycles)
-    before = np.concatenate(([1], after[:-1])).astype(np.int8)
+    start, end, lapse = share_gap(p)
+    opens = np.concatenate(([after[0] != 1], after[1:] != after[:-1]))
+    closing = np.flatnonzero(opens) + lapse
+    closes = np.zeros(cycles, dtype=bool)
+    closes[closing[closing < cycles]] = True
 
     # TIME GRID
-    # a middle step runs from the earlier of the BS and chop edges to the later one
-    first, second = min(early, edge), max(early, edge)
-    steps = np.concatenate((np.full(POINTS, first / POINTS), [second - first],
-                            np.full(POINTS, (period - second) / POINTS)))
+    # the BS edge and both ends of the gap each end a step; a gap end on the rising edge is grid point 0
+    breaks = sorted({early, start, end} - {0.0})
+    steps = np.concatenate((np.full(POINTS, breaks[0] / POINTS), np.diff(breaks),
+                            np.full(POINTS, (period - breaks[-1]) / POINTS)))
     offsets = np.concatenate(([0.0], np.cumsum(steps)))
     times = np.arange(cycles)[:, None] * period + offsets[None, :]
-    bit_step = POINTS if early <= edge else POINTS + 1
-    sign_step = POINTS if edge <= early else POINTS + 1
-    segments = ((0, POINTS), (POINTS, POINTS + 1), (POINTS + 1, 2 * POINTS + 1))
-    sign = np.where(np.arange(2 * POINTS + 1)[None, :] < sign_step, before[:, None], after[:, None])
+    point = {offset: POINTS + index for index, offset in enumerate(breaks)}
+    point[0.0] = 0
+    bit_step, start_step, end_step = point[early], point[start], point[end]
+    bounds = [0, *range(POINTS, POINTS + len(breaks)), len(steps)]
+
+    # STATE OF EACH STEP
+    gap_start = np.flatnonzero(opens) * period + start
+    gap_end = gap_start + p.chop_gap
+    middle = times[:, :-1] + steps / 2
+    ended = np.searchsorted(gap_end, middle)
+    state = np.where(ended % 2 == 0, 1, -1)
+    in_gap = np.searchsorted(gap_start, middle) > ended
 
     # NOISE
-    # the chopped part at the pair gates, the unchopped part with the bridge, the gain noise on the current
+    # the chopped part at node D, the unchopped part with the bridge, each tail's gain noise on its own pair
     if noise:
-        gate_noise, bridge_noise, gain_noise = (
+        chopped, unchopped, gain_s, gain_x = (
             noise_sequence(white, flicker, p.fs, cycles, (seed, part))
             for part, (white, flicker) in enumerate(((p.noise_chopped_white, p.noise_chopped_flicker),
                                                      (p.noise_unchopped_white, p.noise_unchopped_flicker),
-                                                     (0.0, p.noise_gain_flicker)), start=1))
+                                                     (0.0, p.noise_gain_flicker / 2),
+                                                     (0.0, p.noise_gain_flicker / 2)), start=1))
     else:
-        gate_noise = bridge_noise = gain_noise = np.zeros(cycles)
+        chopped = unchopped = gain_s = gain_x = np.zeros(cycles)
+    node_d = p.pair_in[1] * chopped  # A
 
-    # INPUT PAIR, OPEN LOOP
+    # BRIDGE PAIR, OPEN LOOP
+    # the pair on the bridge reaches the integrator with a positive sign in either state
     level = vin(times) if callable(vin) else np.full_like(times, float(vin))
-    bridge = level + bridge_noise[:, None]
-    start = sign * transconductor(p.pair_in, sign * bridge[:, :-1] + gate_noise[:, None])
-    end = sign * transconductor(p.pair_in, sign * bridge[:, 1:] + gate_noise[:, None])
-    current_in = 0.5 * (start + end) * (1 + gain_noise[:, None])
+    bridge = level + unchopped[:, None]
+    current_s = transconductor(p.pair_in, bridge) * (1 + gain_s[:, None])
+    current_x = transconductor(p.pair_fb, bridge) * (1 + gain_x[:, None])
+    current_in = np.where(state > 0, current_s[:, :-1] + current_s[:, 1:], current_x[:, :-1] + current_x[:, 1:]) / 2
+    current_in = np.where(in_gap, 0.0, current_in + state * node_d[:, None]).tolist()
+    bridge = bridge.tolist()
+    node_d = node_d.tolist()
 
-    # the bridge's recharge of the gates lands in the first full step after the chop edge
-    turned = np.flatnonzero(before != after)
-    if turned.size and p.gate_in > 0:
-        charge = bridge_charge(p, bridge[turned, sign_step], after[turned], gate_noise[turned])
-        current_in[turned, POINTS + 1] += charge * (1 + gain_noise[turned]) / steps[POINTS + 1]
-    current_in = current_in.tolist()
+    # PAIRS
+    pair = {"S": (p.pair_in, p.gate_in, gain_s.tolist()), "X": (p.pair_fb, p.gate_fb, gain_x.tolist())}
+    on_filter = {1: "X", -1: "S"}
+    on_bridge = {1: "S", -1: "X"}
+    horner = {name: [float(c) for c in values[0]][::-1] for name, values in pair.items()}
 
     # STEP MATRICES
+    # each segment of the cycle with its filter and integrator steps
     filter_a, filter_b = filter_matrices(p)
     integrator_a, integrator_b = integrator_matrices(p)
-    lengths = (steps[0], steps[POINTS], steps[-1])
-    filter_steps = []
-    for length in lengths:
-        phi, gamma = discretise(filter_a, filter_b, length)
-        filter_steps.append((*phi.ravel().tolist(), *(gamma[:, 0] * p.vref).tolist()))
-    integrator_lists = [tuple(matrix.tolist() for matrix in discretise(integrator_a, integrator_b, length))
-                        for length in lengths]
-    replicas = {1: chopped_pair(p.pair_fb, 1)[::-1], -1: chopped_pair(p.pair_fb, -1)[::-1]}
-    share = replica_share(p)
+    plan = []
+    for begin, stop in zip(bounds[:-1], bounds[1:]):
+        phi, gamma = discretise(filter_a, filter_b, steps[begin])
+        integrator = tuple(matrix.tolist() for matrix in discretise(integrator_a, integrator_b, steps[begin]))
+        plan.append((begin, stop, (*phi.ravel().tolist(), *(gamma[:, 0] * p.vref).tolist()), integrator))
+    steps = steps.tolist()
     gain = p.filter_gain
     idac = p.idac
 
@@ -288,9 +313,11 @@ def simulate_chopped(parameters, vin, cycles, seed=1, noise=True, start_bit=1):
     x1 = x2 = 0.0
     bit = start_bit
     present = 1
-    coefficients = replicas[present]
-    i_fb = replica(coefficients, gain * v2)
-    signs = after.tolist()
+    coefficients = horner[on_filter[present]]
+    filter_noise = pair[on_filter[present]][2]
+    held = None
+    gates = {}
+    i_fb = (1 + filter_noise[0]) * replica(coefficients, gain * v2)
     for n in range(cycles):
         # DECISION AT THE RISING EDGE
         decision = quantiser(p, x2)
@@ -299,26 +326,52 @@ def simulate_chopped(parameters, vin, cycles, seed=1, noise=True, start_bit=1):
         x2_trace[n] = x2
         feedback_trace[n] = gain * v2
         currents = current_in[n]
+        scale = 1 + filter_noise[n]
 
-        for segment, (begin, stop) in enumerate(segments):
+        for begin, stop, filter_step, integrator_step in plan:
             if begin == bit_step:
                 bit = decision
-            if begin == sign_step and signs[n] != present:
-                # chopper B turns the replica's gate charge over onto C2f
-                present = signs[n]
-                coefficients = replicas[present]
-                v2 *= share
-                i_fb = replica(coefficients, gain * v2)
-            p11, p12, p21, p22, u1, u2 = filter_steps[segment]
+            if begin == end_step and closes[n]:
+                # the new paths close: the filter shares its charge with the arriving gates,
+                # the bridge recharges the other pair through its arms
+                present = -present
+                arriving, other = on_filter[present], on_bridge[present]
+                v2 -= pair[arriving][1] * (gain * v2 - gates[arriving]) / p.c2f
+                coefficients = horner[arriving]
+                filter_noise = pair[arriving][2]
+                scale = 1 + filter_noise[n]
+                i_fb = scale * replica(coefficients, gain * v2)
+                loss = bridge_charge(p, pair[other][0], pair[other][1], gates[other], bridge[n][begin])
+                currents[begin] += (1 + pair[other][2][n]) * loss / steps[begin]
+                held = None
+            if begin == start_step and opens[n]:
+                # the closed paths open and the share joins the gates; C turns inside the gap
+                gates = {on_filter[present]: gain * v2, on_bridge[present]: bridge[n][begin]}
+                if p.chop_share:
+                    shared = (gates["S"] + gates["X"]) / 2
+                    gates = {"S": shared, "X": shared}
+                    held = -present * ((1 + pair["S"][2][n]) * replica(horner["S"], gates["S"])
+                                       - (1 + pair["X"][2][n]) * replica(horner["X"], gates["X"]) + node_d[n])
+                else:
+                    # Without the share the gates float at their own voltages and node D keeps its
+                    # current, which C turns over halfway through the gap, so the gap gives no charge.
+                    held = 0.0
+            p11, p12, p21, p22, u1, u2 = filter_step
             u1, u2 = u1 * bit, u2 * bit
-            ((q11, q12), (q21, q22)), ((g11, g12), (g21, g22)) = integrator_lists[segment]
+            ((q11, q12), (q21, q22)), ((g11, g12), (g21, g22)) = integrator_step
             dac = idac * bit
-            for k in range(begin, stop):
-                v1, v2 = p11 * v1 + p12 * v2 + u1, p21 * v1 + p22 * v2 + u2
-                i_next = replica(coefficients, gain * v2)
-                net = currents[k] - 0.5 * (i_fb + i_next)
-                i_fb = i_next
-                x1, x2 = (q11 * x1 + q12 * x2 + g11 * net + g12 * dac,
-                          q21 * x1 + q22 * x2 + g21 * net + g22 * dac)
+            if held is None:
+                for k in range(begin, stop):
+                    v1, v2 = p11 * v1 + p12 * v2 + u1, p21 * v1 + p22 * v2 + u2
+                    i_next = scale * replica(coefficients, gain * v2)
+                    net = currents[k] - 0.5 * (i_fb + i_next)
+                    i_fb = i_next
+                    x1, x2 = (q11 * x1 + q12 * x2 + g11 * net + g12 * dac,
+                              q21 * x1 + q22 * x2 + g21 * net + g22 * dac)
+            else:
+                for k in range(begin, stop):
+                    v1, v2 = p11 * v1 + p12 * v2 + u1, p21 * v1 + p22 * v2 + u2
+                    x1, x2 = (q11 * x1 + q12 * x2 + g11 * held + g12 * dac,
+                              q21 * x1 + q22 * x2 + g21 * held + g22 * dac)
 
     return Run(bits=bits, x1=x1_trace, x2=x2_trace, feedback=feedback_trace, sign=after)

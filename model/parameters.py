@@ -48,17 +48,21 @@ class Parameters:
     seed: int = 0
 
     # CHOPPED MODE
+    # pair S is the input pair (pair_in), pair X the replica (pair_fb)
     chop: bool = False          # CHOP high
-    chop_divide: int = 100      # N, clock cycles a chop period
-    chop_first: int | None = None   # cycle after whose falling clock edge the sign first turns; N/2 when None
-    chop_delay: float = 2e-9    # falling clock edge to chop edge, s
-    gate_in: float = 0.0        # differential gate capacitance of the input pair, F
-    gate_fb: float = 0.0        # the same for the replica
+    chop_divide: int = 250      # N, clock cycles a chop period
+    chop_first: int | None = None   # cycle after whose falling clock edge the state first changes; N/2 when None
+    chop_delay: float = 2e-9    # falling clock edge to SH rising, the start of the share gap, s
+    chop_gap: float = 30e-9     # SH rising to the new path closing, the pairs' gates joined or floating together, s
+    chop_share: bool = True     # gates joined over the gap; when False each pair keeps its own gate voltage
+    gate_in: float = 0.0        # differential gate capacitance of pair S, F
+    gate_fb: float = 0.0        # the same for pair X
     bridge_resistance: float = 2.5e3    # bridge source, each side, ohm
 
     # NOISE OF THE CHOPPED MODE
-    # The chopped part (pairs, summing-node sources) enters inside the choppers, the unchopped
-    # part ahead of chopper A. The tails' flicker scales the pairs' current, so it is a gain noise.
+    # The chopped part (pairs, summing-node sources) enters at node D inside the exchange, the
+    # unchopped part with the bridge. The tails' flicker scales each pair's current, so it is a
+    # gain noise, split evenly between the two tails.
     noise_chopped_white: float = 0.0        # V^2/Hz
     noise_chopped_flicker: float = 0.0      # V^2
     noise_unchopped_white: float = 0.0      # V^2/Hz

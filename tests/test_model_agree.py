@@ -70,12 +70,13 @@ def test_chopped_deck_needs_one_chop_parameter(tmp_path, monkeypatch, settings, 
         agree.write_deck(tmp_path, HEADER, NETLIST, chop=True)
 
 
-@pytest.mark.parametrize("rise, first", [("4.9u", 50), ("5.1u", 51), ("6.75u", 52), ("7u", 53)])
-def test_first_chop_edge_follows_chop_rise(tmp_path, monkeypatch, rise, first):
+@pytest.mark.parametrize("rise, taken", [("4.9u", 0), ("5.1u", 1), ("6.75u", 2), ("7u", 3)])
+@pytest.mark.parametrize("divide", [100, 250])
+def test_first_chop_edge_follows_chop_rise(tmp_path, monkeypatch, rise, taken, divide):
     chopped_stimulus(tmp_path, monkeypatch, "")
     stimulus = tmp_path / "modulator.inc"
     stimulus.write_text(re.sub(r"\.param tchop=\S+", f".param tchop={rise}", stimulus.read_text()))
-    assert agree.first_chop_cycle(1e6) == first
+    assert agree.first_chop_cycle(1e6, divide) == taken + divide // 2
 
 
 def test_chop_rise_before_the_ramp_end_fails(tmp_path, monkeypatch):
@@ -83,7 +84,7 @@ def test_chop_rise_before_the_ramp_end_fails(tmp_path, monkeypatch):
     stimulus = tmp_path / "modulator.inc"
     stimulus.write_text(re.sub(r"\.param tchop=\S+", ".param tchop=2u", stimulus.read_text()))  # middle at 2.5 us
     with pytest.raises(DataError, match="before the end of the ramp"):
-        agree.first_chop_cycle(1e6)
+        agree.first_chop_cycle(1e6, 250)
 
 
 def test_chopped_model_runs_from_the_first_cycle(tmp_path, monkeypatch):
@@ -93,13 +94,15 @@ def test_chopped_model_runs_from_the_first_cycle(tmp_path, monkeypatch):
     class Run:
         bits = decisions(10)
 
-    monkeypatch.setattr(agree, "characterise", lambda folder: design())
+    monkeypatch.setattr(agree, "characterise", lambda folder, chop=False: design())
     monkeypatch.setattr(agree, "simulate", lambda *args, **options: calls.append((args, options)) or Run())
     agree.model_bits("/run", 0.032, chop=True, divide=100)
+    agree.model_bits("/run", 0.032, chop=True)
     agree.model_bits("/run", 0.032)
     (chopped, _, cycles), options = calls[0]
     assert (chopped.chop, chopped.chop_divide, chopped.chop_first, cycles, options) == (True, 100, 52, 251, {"noise": False})
-    assert not calls[1][0][0].chop
+    assert (calls[1][0][0].chop_divide, calls[1][0][0].chop_first) == (250, 127)
+    assert not calls[2][0][0].chop
 
 
 def test_deck_refuses_a_path_with_spaces(tmp_path):
@@ -166,7 +169,7 @@ def test_model_runs_noiseless_past_the_window(monkeypatch):
     class Run:
         bits = decisions(10)
 
-    monkeypatch.setattr(agree, "characterise", lambda folder: design())
+    monkeypatch.setattr(agree, "characterise", lambda folder, chop=False: design())
     monkeypatch.setattr(agree, "simulate", lambda *args, **options: calls.append((args, options)) or Run())
     agree.model_bits("/run", 0.032)
     (_, vin, cycles), options = calls[0]
@@ -175,7 +178,7 @@ def test_model_runs_noiseless_past_the_window(monkeypatch):
 
 @pytest.mark.parametrize("error", [DataError("pairs.sp: ngspice exited with status 1"), RuntimeError("no sweep")])
 def test_failed_characterisation_is_one_message(monkeypatch, error):
-    def fail(folder):
+    def fail(folder, chop=False):
         raise error
 
     monkeypatch.setattr(agree, "characterise", fail)

@@ -432,7 +432,7 @@ def test_figures():
     names = [name for name, _ in characterise.figures(parameters)]
     assert names[3:19] == [f"pair_in_{k}" for k in range(8)] + [f"pair_fb_{k}" for k in range(8)]
     assert "corner" not in names and "chop_first" not in names and names[names.index("seed") + 1] == "chop"
-    assert len(names) == 3 + 16 + 3 + 4 + 5 + 2 + 2 + 1 + 6 + 5
+    assert len(names) == 3 + 16 + 3 + 4 + 5 + 2 + 2 + 1 + 8 + 5
 
 
 # NGSPICE

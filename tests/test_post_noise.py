@@ -179,8 +179,8 @@ def test_classes_of_a_chopped_schematic():
     assert classes["chopped"] == sorted(["xgmin.xinp", "xgmin.xinn", "xgmfb.xinp", "xgmfb.xinn", "xsrcp", "xsrcn",
                                          "xrsrcp", "xrsrcn"] + [f"xchopc.{name}" for name in switches])
     assert classes["tail"] == ["xgmfb.xtail", "xgmin.xtail"]
-    assert classes["unchopped"] == sorted([f"{chopper}.{name}" for chopper in ("xchopa", "xchopb") for name in switches]
-                                          + ["xsensesp", "xtdiode"])
+    exchange = [f"xexchange.xn{path}{side}" for path in ("1", "2") for side in ("inp", "inn", "fbp", "fbn")]
+    assert classes["unchopped"] == sorted(exchange + ["xexchange.xnsharep", "xexchange.xnsharen", "xsensesp", "xtdiode"])
 
 
 def test_source_drains_follow_the_ports():

@@ -29,7 +29,7 @@ voutn vcmx outn 0
 xdac refp refn vdd 0 fbp fbn vdd 0 dac_filter
 cwfp fbp 0 50f
 cwfn fbn 0 50f
-xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn outp outn vdd 0 ibc vcms vcmx vdd 0 core
+xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn outp outn vdd 0 0 vdd 0 vdd vdd 0 ibc vcms vcmx vdd 0 core
 
 .control
 set wr_singlescale

@@ -37,7 +37,7 @@ ebs bs half error2low 0 1
 ebsb bsb half error2low 0 -1
 
 * CORE, CINT AND LOAD
-xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn x1p x1n vdd 0 ibc vcms vcmx vdd 0 core
+xdut inp inn fbp fbn dp dn dn dp dp dn sump sumn x1p x1n vdd 0 0 vdd 0 vdd vdd 0 ibc vcms vcmx vdd 0 core
 xcint sump sumn x1p x1n 0 cint
 xint2 x1p x1n x2p x2n bs bsb ibi vcmx vdd 0 int2
 cw2p x2p 0 50f

@@ -11,19 +11,23 @@ and cap_cmim, so its distortion cancels that of the input pair. The filter's pol
 the outer loop, while the inner loop around the second integrator is a first-order modulator
 that keeps them out of the noise shaping.
 
-A chopped mode is being built into the same IP. Three choppers in the core swap the input
-pair's gates (A), the replica's gates (B) and the summing nodes between the pair drains and the
-OTA (C), so that the pairs' and the summing-node sources' offset and flicker noise move to
-f_ch = 10 kHz, and a chop clock (`ip/chop_clock.spice`) divides CLK by N = 100. The choppers
-are drawn and checked in both states, the chop clock has its own bench, and the model runs
-both modes. The top level still holds every chopper straight, because with the chop clock
+A chopped mode is being built into the same IP. In it the two pairs exchange roles every 125
+clock cycles (N = 250, f_ch = 4 kHz): pair S (the input pair, drains straight onto node D) takes
+the bridge and pair X (the replica, drains crossed) the filter in state 1, and the other way
+round in state 2, while chopper C between node D and the OTA turns the sign back. The signal
+keeps its sign at the OTA, and the pairs' offset difference and flicker, the summing-node
+sources' and each tail's gain error move to f_ch. At each turn the two pairs' gates are joined
+for a share gap of 20 to 50 ns, so no gate charge is turned over onto the filter. The exchange
+(`ip/exchange.spice`) and chopper C are in the drawn core and checked in both states, the chop
+clock (`ip/chop_clock.spice`, a static divide-by-250 with the share gap) has its own bench, and
+the model runs both modes. The top level still holds state 1, because with the first chop clock
 there the loop transient stopped twice in CI (see `signoff/pending`), so the IP works as the
 plain modulator and has no CHOP input yet.
 
-The core, both pairs with their choppers and the first-integrator OTA with its CMFBs, is drawn
-by `layout/core.py` in 98,708 um2 (260.0 x 379.6 um). The four pair devices sit as four
-fingers each in a 4 x 4 common-centroid array with a ring of dummies, and every bench that
-holds the core simulates its extraction. The other blocks are schematics.
+The core, both pairs with the exchange and chopper C and the first-integrator OTA with its
+CMFBs, is drawn by `layout/core.py` in 98,708 um2 (260.0 x 379.6 um). The four pair devices sit
+as four fingers each in a 4 x 4 common-centroid array with a ring of dummies, and every bench
+that holds the core simulates its extraction. The other blocks are schematics.
 
 A Python model of the loop equations (`model/`) takes its parameters from block simulations at
 each corner and gives the THD and SNR that a transient on transistors can't reach, in both
@@ -32,13 +36,13 @@ the modulator as RTL for the 1.2 V core domain, through the OpenROAD flow for ih
 datasheet is `doc/datasheet.rst`.
 
 ```
-                 chopper C             SUMP/SUMN (virtual ground)
- INP/INN -> A -> gm_in ->-+-- D --> C --------> int1 OTA + Cint --X1--> int2 (Gm2, C2) --X2--> quantiser --> BS
-                          |                                             ^ IDAC                ^ CLK        |
- FBP/FBN -> B -> gm_fb ->-+ (crossed)                                   +-------- BS ---------+------------+
-    ^                                                                                                      |
-    +---- dac_filter: switches to REFP/REFN, two RC sections of rhigh and cap_cmim <------------- BS -------+
- CLK, CHOP --> chop_clock (divide by 100, held while CHOP is low) --> PH, PHB (held straight at the top level for now)
+                                        chopper C          SUMP/SUMN (virtual ground)
+ INP/INN -+-> exchange -> pair S -->-+-- D --> C --------> int1 OTA + Cint --X1--> int2 (Gm2, C2) --X2--> quantiser --> BS
+ FBP/FBN -+   (share)  -> pair X -->-+ (crossed)                                   ^ IDAC                ^ CLK        |
+    ^                                                                              +-------- BS ---------+------------+
+    |                                                                                                                 |
+    +---- dac_filter: switches to REFP/REFN, two RC sections of rhigh and cap_cmim <-------------------- BS ---------+
+ CLK, CHOP --> chop_clock (divide by 250, held in state 1 while CHOP is low) --> PS, PX, SH, PH (state 1 at the top level for now)
  IBIAS --> bias --> one reference current into each block, common-mode references VCMS, VCMX
 ```
 
@@ -99,11 +103,11 @@ value.
 | model_snr_chop (project row) | at least 84 dB | 76.4 dB, missed (pending) | fast_hot | model | `model_chop` |
 | core_match (`signoff/core.toml`) | at most 0.02 % | 8.9e-8 % | fast_hot | extracted core | `gm_match` |
 
-`signoff/core.toml` also passes DRC with no error, LVS (80 devices, 21 ports) and the
-C-only extraction (3964 fF of wiring), and gives the core's area as 98,708 um2. The planted
+`signoff/core.toml` also passes DRC with no error, LVS (84 devices, 27 ports) and the
+C-only extraction (4026 fF of wiring), and gives the core's area as 98,708 um2. The planted
 faults are caught: `replica_slip` (a schematic slip in the core, by LVS), `square_slip` (a
-layout slip in the pair array, by LVS), `chopper_slip` (a crossed switch of chopper A drawn
-onto the wrong gate line, by gm_chop), `int2_cm_cap_slip` (int2's common-mode capacitors a
+layout slip in the pair array, by LVS), `exchange_slip` (a state-2 switch of the exchange drawn
+onto the wrong pair gate line, by gm_chop), `int2_cm_cap_slip` (int2's common-mode capacitors a
 decade short, by int2_cm_pm), `cint_unit_slip` (Cint typed with 3 units in place of 34, by
 model_thd) and `comb_delay_slip` (a comb stage of the decimator against the wrong delayed word,
 by logic_bench). The filter resistors contribute about 32 nV/rtHz of the noise at typical and
@@ -113,19 +117,18 @@ rather than the `int2` cell. The gain error is read from bitstream means of 200
 triangular-weighted bits, so a small gain error can come out as an exact fraction. The model's
 THD is the loop's distortion in a noiseless run, and its SNR comes from a second run with the
 input-referred noise of the .noise fit (the datasheet shows both). With CHOP high the model
-splits that noise into the part behind the choppers, which it chops, the rest, and the tails'
-flicker, which it carries as gain noise.
+exchanges the pairs' own polynomials, holds their net current over the share gap, kicks the
+filter's last capacitor by the arriving gates' charge, and splits the noise into the part
+inside the exchange and chopper C, which it chops, the rest, and the tails' flicker, which it
+carries as gain noise of each pair. It takes the share gap and its delay from a transient of
+the chop clock's turn at the same corner, as its worse SNR of two noise seeds depends on them.
 
 Open (all in `signoff/pending`):
 
 - The chop clock is not yet at the top level, so the chopped loop rows, the chopped agreement,
-  the 2600-cycle residual-offset run and the CHOP-rise run are not built. With the chop clock
-  there, the CI run of commit 2849630 stopped two loop transients.
-- The chopped mode's SNR row (84 dB from 10 to 500 Hz) is missed after three recorded attempts,
-  best 82.3 dB at slow_cold and 75.2 dB at fast_hot, because chopper B samples the filter
-  ripple through the replica's gate charge. The plain mode's SNR stretch row is missed too.
-- The loop transient's CPU time is not halved: reltol 1e-3 with a 40 ns cap did that on the old
-  netlist but brought a clock-edge stop back, so the decks are at reltol 1e-4 again.
+  the residual-offset run and the CHOP-rise run are not built. With the first chop clock there,
+  the CI run of commit 2849630 stopped two loop transients.
+- The plain mode's SNR stretch row (84 dB from 10 to 500 Hz) is missed. It gates nothing.
 - The loop at ff, -40 C and 3.0 V with wcs passives, which a row can't reach, ran through by
   hand before the chopped mode.
 
@@ -189,14 +192,14 @@ into figures.
 | `gm_match` | core, both pairs swept over +-40 mV, drains crossed onto SUMP and SUMN as at the top level, a differential servo holding SUMP - SUMN at zero, tails set by the core's CMFB | residual_pct, tail currents | 5 s |
 | `int1_loop` | core with Cint and int2 as load, DC servo from X1/B to the replica gates, loops broken at the OTA output and at the pair drains | dc_gain_db, pm_deg, cm_pm_deg | 13 s a temperature |
 | `int2_loop` | int2 with BS held and a DC servo from X2 to its input, CM loop broken at the load gates | cm_pm_deg | 1 s a temperature |
-| `noise` | .noise of core, Cint and dac_filter at 85 C, DC servo at REFP/REFN, bridge noiseless; the flicker of the devices behind the choppers and of the others apart | vn_1k_nv, vn_filter_nv, flicker_chopped_v2, flicker_unchopped_v2 | 15 s |
-| `gm_chop` | core with the choppers held straight and then crossed, each pair swept apart over +-40 mV, currents read at the OTA side of chopper C | residual_pct (worse state), polarity_errors | 12 s |
-| `chop_clock` | the chop clock alone from a supply ramp, three choppers and 100 fF a phase as load, CHOP raised twice off the clock grid | period_cycles, duty_error_pct, delay_ns, skew_ps, first_edge_cycles, reset_errors, supply current, hold_droop_mv | about 110 s |
+| `noise` | .noise of core, Cint and dac_filter at 85 C, DC servo at REFP/REFN, bridge noiseless; the flicker of the devices inside the exchange and chopper C and of the others apart | vn_1k_nv, vn_filter_nv, flicker_chopped_v2, flicker_unchopped_v2 | 15 s |
+| `gm_chop` | core with the exchange held in state 1 and then in state 2, the bridge and the filter each swept apart over +-40 mV, currents read at the OTA side of chopper C | residual_pct (worse state), polarity_errors | 12 s |
+| `chop_clock` | the chop clock alone from a supply ramp with the exchange, chopper C and 100 fF a line as load, CHOP raised off the clock grid for one chop period and lowered, the clock stopped for 150 us once held and once running | period_cycles, duty_error_pct, gap_min_ns, gap_max_ns, c_margin_ns, bbm_margin_ns, delay_ns, first_edge_cycles, reset_errors, state_errors, supply current, hold_droop_mv | see below |
 | `run` | the main job: one transient of the whole modulator, no row | mean, input_mv | 568 s |
 | `quantiser` | the quantiser alone with 1 mV and 0.5 V steps, no row | decision delays, skew, kickback | 15 s |
 | `model` | command: six block simulations at the corner and sample (`model/decks/`), then the Python model for 4096 + 2^17 cycles with and without input noise | thd_db, snr_db, the parameters | 32 s |
 | `agree` | command: the loop deck at +32 mV through signoff's netlists, and the model from rest with the same window | mean_error_pct | about 650 s |
-| `model_chop` | command: the same block simulations, then the model with CHOP high (N = 100), its noise split into a chopped, an unchopped and a tail part | thd_db, snr_db, gate-charge gain error, chop tone | about 56 s |
+| `model_chop` | command: the same block simulations and a transient of the chop clock's turn, then the model with CHOP high (N = 250, pairs exchanged with the share gap), its noise split into a chopped, an unchopped and a tail part, SNR the worse of two seeds | thd_db, snr_db, gate-charge gain error, chop tone, chop_gap_ns | about 80 s |
 | `logic_bench` | command: a model bitstream (0.5 s of sine, DC and ramps) through `rtl/sinc3.sv` in Icarus, every word against the model's own sinc3 | failures | 20 s |
 | `logic_reset` | command: reset at start and mid-run in Icarus, every output bit checked for X and Z | unknown_outputs | 1.4 s |
 | `logic_flow` | command: `flow/run.sh`, the decimator through the OpenROAD flow, then KLayout DRC and OpenSTA at the slow and fast corners with a 5 % derate | violations, slack_slow_ns, slack_fast_ns | about 400 s |
@@ -216,7 +219,7 @@ machine then needs about 110 minutes, close to the 120-minute limit.
 
 | Path | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a block (`cint.spice` holds Cint with its wire loads for the top level and the benches, `chopper.spice` the switch quad that the core uses three times, `chop_clock.spice` the divider), and `gumsigma.spice`, the level above with the remaining estimated wire loads |
+| `ip/` | one SPICE subcircuit a block (`cint.spice` holds Cint with its wire loads for the top level and the benches, `exchange.spice` the pair exchange with its share switches, `chopper.spice` the switch quad of chopper C, `chop_clock.spice` the divider with its turn cell), and `gumsigma.spice`, the level above with the remaining estimated wire loads |
 | `layout/` | `core.py`, which draws the core, and `render.py`, which renders its picture |
 | `bench/` | the benches (`modulator.inc` is the circuit that `loop` and `run` share); `bench/post/` the measurement scripts |
 | `model/` | the Python model: `loop.py` (the loop equations), `characterise.py` with `decks/` (its block simulations), `spectrum.py`, `sinc3.py`, the `model` and `agree` benches and the plots |
