@@ -44,8 +44,9 @@ vmarkstop markstop 0 pwl(0 0 {runclock - 0.5u + 0.5n} 0 {runclock - 0.5u + 1n} 0
 vmarkend markend 0 pulse(0 0 {runclock + 0.5n} 500n 499.4n 0.5n 1u 1000)
 
 * A zero-amplitude pulse every 10 ns through the ramp keeps the step short there, where the
-* forcing from CHOP comes out of subthreshold and loads every stage at once. Without it, a
-* 1 us and a 20 us ramp stopped at typical, at 0.38 V and 0.62 V.
+* forcing from CHOP comes out of subthreshold and loads every stage at once. Without it, an
+* earlier build of the chop clock stopped in all six runs at typical with a 1 us or a 20 us ramp,
+* at 0.38 V and 0.62 V.
 vrampmark rampmark 0 pulse(0 0 0 1n 1n 3n 10n {tramp/10n})
 
 * CHOP

@@ -166,10 +166,11 @@ run side by side with the old netlist's deck while CI kept the other cores busy,
 CPU time and 226,588 iterations against 559 s and 205,799. The fewer core devices paid for the
 ramped sources and the choppers, and no more.
 
-Chopped mode
-------------
+Chopped mode, first build
+-------------------------
 
-Three choppers of one subcircuit (``ip/chopper.spice``, 10u/0.5u NMOS and 20u/0.5u PMOS
+The first build of the chopped mode is described here as it was. The pair exchange below
+replaced its choppers A and B and its chop clock. Three choppers of one subcircuit (``ip/chopper.spice``, 10u/0.5u NMOS and 20u/0.5u PMOS
 switches, about 370 ohm at vcm) sit in the core: A at the input pair's gates, B at the
 replica's gates and C between node D (pair drains, summing-node sources, summing-node CMFB
 sense) and the OTA inputs. The chop clock (``ip/chop_clock.spice``) divides CLK by 100 and is
@@ -186,7 +187,7 @@ means 0.64416 at typical, with the model's first chop edge one cycle early. Two 
 chop clock off the top level: the clock-edge stop above, and a stop of the chopped +32 mV run
 while CHOP rose (7.2 us) in the same CI run, after the synchroniser below had passed that point
 in three hand runs. The 2600-cycle offset run and the CHOP-rise run were started and not run to
-the end. All of these stand in ``signoff/pending``.
+the end. All of these stood in ``signoff/pending``, and those of the top level still do.
 
 Choice of N
 ~~~~~~~~~~~
@@ -246,8 +247,8 @@ Three attempts, each run in the model at the three corners:
 - N = 250, which breaks the rule that N divides 100: 85.8 / 83.2 / 81.0 dB.
 
 None reaches 84 dB at fast_hot. A larger last filter capacitor would scale the kick down but
-adds MIM, which the capacitor budget must lose. The row model_snr_chop stands in
-``signoff/pending`` with its best figure. Chopping still removes the pairs' and the summing-node
+adds MIM, which the capacitor budget must lose. The row model_snr_chop stood in
+``signoff/pending`` with its best figure until the pair exchange below met it. Chopping still removes the pairs' and the summing-node
 sources' flicker from the band, and the plain mode's 78.3 to 80.6 dB is the figure to compare.
 
 Chopped mode as a pair exchange
@@ -316,6 +317,44 @@ switches' resistance, which adds about 7 % to the charge of an edge at 1.2 kohm.
 The figures move with the bit pattern about as much as with the gap. At typical a 9 ps change
 of the gap moved THD from -86.20 to -85.65 dB and SNR from 85.81 to 87.35 dB, so a margin under
 about 1 dB at fast_hot is within that scatter.
+
+Static chop clock
+-----------------
+
+The chop clock (``ip/chop_clock.spice``) divides CLK by 250 with no dynamic node, because a
+state lasts 125 us (finding C5). CHOP is taken by a static flip-flop at a falling clock edge,
+and CHOP low forces both halves of that synchroniser and, through HOLD, every stage below it
+through strong devices, so no latch is left to resolve alone while the supply ramps. A ripple
+down-counter of seven static master-slave toggles with keepers counts 127 down to 3 and is
+loaded again at the falling edge after TERMINAL, and a state flop turns at that edge. The turn
+cell (``chop_clock_turn``) delays the state through two rppd and MIM sections, and its gates
+read the driven lines back, so SH rises only once both exchange paths are open and a path
+closes only once SH is low. PH and PHB turn at the middle of the delay line, inside the share.
+The cell holds 241 MOS (89 of them in the turn cell), two rppd resistors and three MIM
+capacitors, against 113 MOS in the first chop clock.
+
+- With the first synchroniser master bare, a CHOP edge while CLK was high drew the node slowly
+  through its switching point and ngspice stopped there in up to 7 of 12 runs. The master now
+  carries the smallest MIM capacitor (75 fF).
+- The first delay line of 74 kohm a section held SH high for 26.7 ns at fast_hot, where the
+  model's SNR with that gap sat within its seed scatter of 84 dB. With 60 kohm a section, SH
+  is high for 21.6, 26.6 and 32.1 ns at fast_hot, typical and slow_cold (the turn deck), and
+  the model's gap (SH rising to the new path closing) is 25.9 to 36.2 ns.
+- The cell costs about 1.8 CPU-seconds a clock cycle with its load, four times the first chop
+  clock, because its static stages and keepers need many Newton iterations at each edge. The
+  first bench ran five state turns, two clock stops and a second rise of CHOP in the other half
+  of the clock cycle, about 900 cycles and 27 CPU-minutes a corner. It now runs one chop period
+  and lowers CHOP after the third turn (about 390 cycles). The second rise of CHOP, which showed
+  the release in the clock-low half, is no longer in the bench. One run of the longer bench
+  with the final cell at typical and slow_cold gave the first turn 126 falling edges after both
+  rises (0.37 and 0.81 of a cycle after a rising edge), SH high for 26.5 and 32.0 ns and every
+  other row met.
+
+The ``chop_clock`` bench at fast_hot (``signoff sim``, 934 CPU-seconds while the host was busy)
+gave period 250 cycles, duty error -1.8e-5 %, SH high for 21.5 to 21.7 ns, PH turning 7.9 ns
+inside the share, 2.6 ns of break-before-make, the first turn 126 falling edges after CHOP
+rises, 1.8 ns from the falling clock edge to the first line edge, no reset or state error, and
+0.04 mV of hold droop with the clock stopped for 150 us.
 
 Chop clock timing in the model
 ------------------------------

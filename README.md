@@ -50,7 +50,7 @@ datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-20 on a clean clone of d636930, one
+Every figure below comes from the `.ci/run` of 2026-12-21 on a clean clone of a68120f, one
 `signoff run` of each configuration at the three locked corners (typical: tt, 3.3 V, 27 C;
 slow_cold: ss, 3.0 V, -40 C, passives wcs; fast_hot: ff, 3.6 V, 85 C, passives bcs), and at the
 crossing that a project row names. The worst value over the corners is given with the place
@@ -58,8 +58,8 @@ where it occurred. "Extracted core" means that the core is simulated from its C-
 of `layout/core.py` while the other blocks are schematics with junction areas and estimated
 wire loads. signoff labels such rows "met on the schematic" because some blocks of the bench
 are schematics. "Model" figures come from the Python model, whose parameters come from block
-simulations at the same corner and sample. In the loop, agreement and noise runs the choppers
-are held straight. `doc/datasheet.rst` gives every row with its least, typical and greatest
+simulations at the same corner and sample. In the loop, agreement and noise runs the exchange
+is held in state 1. `doc/datasheet.rst` gives every row with its least, typical and greatest
 value.
 
 | Row | Limit | Worst | Where | From | Bench |
@@ -70,15 +70,15 @@ value.
 | loop_startup | at most 50 cycles | 9 cycles | slow_cold | extracted core | `loop` |
 | loop_offset (reported) | none | -0.013 mV | slow_cold | extracted core | `loop` |
 | power | at most 1.3 mW | 0.799 mW | typical | extracted core | `loop` |
-| gm_match | at most 0.02 % | 8.9e-8 % | fast_hot | extracted core | `gm_match` |
-| gm_match_mc | at most 0.02 % | 0.0086 % | typical, sample 15 of 20 | extracted core | `gm_match` |
+| gm_match | at most 0.02 % | 1.2e-7 % | fast_hot | extracted core | `gm_match` |
+| gm_match_mc | at most 0.02 % | 0.0096 % | typical, sample 10 of 20 | extracted core | `gm_match` |
 | int1_gain | at least 66 dB | 77.9 dB | fast_hot, 85 C | extracted core | `int1_loop` |
 | int1_pm | at least 55 deg | 89.3 deg | fast_hot, -40 C | extracted core | `int1_loop` |
 | int1_cm_pm | at least 45 deg | 71.0 deg | fast_hot, -40 C | extracted core | `int1_loop` |
 | int2_cm_pm | at least 45 deg | 79.1 deg | fast_hot, 85 C | schematic | `int2_loop` |
 | noise (estimate from .noise) | at most 80 nV/rtHz | 64.9 nV/rtHz | slow_cold, 85 C | extracted core | `noise` |
 | model_thd | at most -72 dB | -85.0 dB | slow_cold | model | `model` |
-| model_thd_mc | at most -72 dB | -86.6 dB | typical, sample 14 of 20 | model | `model` |
+| model_thd_mc | at most -72 dB | -85.7 dB | typical, sample 7 of 20 | model | `model` |
 | model_thd_stretch (stretch) | at most -84 dB | -85.0 dB | slow_cold | model | `model` |
 | model_snr_stretch (stretch) | at least 84 dB | 78.3 dB, missed | fast_hot | model | `model` |
 | model_agree | at most 0.5 % | 0.074 % | slow_cold | model and extracted core | `agree` |
@@ -90,18 +90,23 @@ value.
 | noise_filter (project row) | at least 10 nV/rtHz | 27.7 nV/rtHz | fast_hot, 85 C | extracted core | `noise` |
 | loop_gain_fast_cold (project row) | within +-3 % | 0.016 % | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
 | loop_headroom_fast_cold (project row) | at least 0.4 V | 1.32 V | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
-| gm_match_mc_fast_cold (project row) | at most 0.02 % | 0.0108 % | ff, -40 C, sample 15 of 20 | extracted core | `gm_match` |
-| gm_chop (project row) | at most 0.02 % | 8.9e-8 % | fast_hot, worse chopper state | extracted core | `gm_chop` |
+| gm_match_mc_fast_cold (project row) | at most 0.02 % | 0.0125 % | ff, -40 C, sample 10 of 20 | extracted core | `gm_match` |
+| gm_chop (project row) | at most 0.02 % | 1.3e-7 % | fast_hot, worse exchange state | extracted core | `gm_chop` |
 | gm_chop_polarity (project row) | 0 errors | 0 | every corner, both states | extracted core | `gm_chop` |
-| chop_period (project row) | 100 +- 0.001 cycles | 100.000 | every corner | schematic | `chop_clock` |
-| chop_duty (project row) | within +-0.01 % | -8.3e-5 % | fast_hot | schematic | `chop_clock` |
-| chop_reset (project row) | 0 cycles | 0 | every corner | schematic | `chop_clock` |
-| chop_first_edge (project row) | 51 edges | 51 | every corner | schematic | `chop_clock` |
-| chop_delay (project row) | at most 20 ns | 2.98 ns | slow_cold | schematic | `chop_clock` |
-| model_thd_chop (project row) | at most -72 dB | -72.3 dB | fast_hot | model | `model_chop` |
-| model_thd_chop_mc (project row) | at most -72 dB | -75.1 dB | typical, sample 19 of 20 | model | `model_chop` |
-| model_snr_chop (project row) | at least 84 dB | 76.4 dB, missed (pending) | fast_hot | model | `model_chop` |
-| core_match (`signoff/core.toml`) | at most 0.02 % | 8.9e-8 % | fast_hot | extracted core | `gm_match` |
+| chop_period (project row) | 250 +- 0.001 cycles | 250.000 | every corner | schematic | `chop_clock` |
+| chop_duty (project row) | within +-0.01 % | -1.2e-4 % | slow_cold | schematic | `chop_clock` |
+| chop_gap_min (project row) | at least 20 ns | 21.5 ns | fast_hot | schematic | `chop_clock` |
+| chop_gap_max (project row) | at most 50 ns | 32.1 ns | slow_cold | schematic | `chop_clock` |
+| chop_c_turn (project row) | at least 5 ns | 7.9 ns | fast_hot | schematic | `chop_clock` |
+| chop_bbm (project row) | at least 1 ns | 2.4 ns | slow_cold | schematic | `chop_clock` |
+| chop_reset, chop_state (project rows) | 0 cycles | 0 | every corner | schematic | `chop_clock` |
+| chop_first_edge (project row) | 126 edges | 126 | every corner | schematic | `chop_clock` |
+| chop_delay (project row) | at most 20 ns | 2.22 ns | slow_cold | schematic | `chop_clock` |
+| chop_hold (project row) | at most 5 mV | 0.044 mV | slow_cold | schematic | `chop_clock` |
+| model_thd_chop (project row) | at most -72 dB | -84.8 dB | fast_hot | model | `model_chop` |
+| model_thd_chop_mc (project row) | at most -72 dB | -85.2 dB | typical, sample 8 of 20 | model | `model_chop` |
+| model_snr_chop (project row) | at least 84 dB | 84.8 dB | fast_hot (86.1 typical, 90.0 slow_cold) | model | `model_chop` |
+| core_match (`signoff/core.toml`) | at most 0.02 % | 1.2e-7 % | fast_hot | extracted core | `gm_match` |
 
 `signoff/core.toml` also passes DRC with no error, LVS (84 devices, 27 ports) and the
 C-only extraction (4026 fF of wiring), and gives the core's area as 98,708 um2. The planted
@@ -210,10 +215,13 @@ single runs of each bench with signoff's own set-up included. One loop transient
 netlist's deck beside it, and about 14.5 minutes of wall time in CI. No run on an idle host was
 made this time (423 s before the choppers). The loop bench has 60 minutes, at least twice the
 wall time of its two transients with every core busy. `.ci/run` prints the time of each
-configuration. In the last run on a clean clone (d636930) the sign-off of `signoff/core.toml`
-took 22 s and that of `signoff/gumsigma.toml` 1902 s on 8 cores, and the whole of `.ci/run`
-took 2051 s (34 minutes) and 211 CPU-minutes (12,526 s user and 145 s system). A 2-core
-machine then needs about 110 minutes, close to the 120-minute limit.
+configuration. In the last run on a clean clone (a68120f) the sign-off of `signoff/core.toml`
+took 32 s and that of `signoff/gumsigma.toml` 3548 s on 8 cores, and the whole of `.ci/run`
+took 3766 s (63 minutes) and 317 CPU-minutes (18,778 s user and 230 s system), while other
+simulations shared the host for most of the run. That is over the budget of about 200
+CPU-minutes that lets CI finish within 120 minutes on a 2-core machine. The new chop clock
+bench (about 15 CPU-minutes a corner) and the slower loop transients under load account for
+most of it, and no run on an idle host was made.
 
 ## Files
 
