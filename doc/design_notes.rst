@@ -321,40 +321,57 @@ about 1 dB at fast_hot is within that scatter.
 Static chop clock
 -----------------
 
-The chop clock (``ip/chop_clock.spice``) divides CLK by 250 with no dynamic node, because a
-state lasts 125 us (finding C5). CHOP is taken by a static flip-flop at a falling clock edge,
-and CHOP low forces both halves of that synchroniser and, through HOLD, every stage below it
-through strong devices, so no latch is left to resolve alone while the supply ramps. A ripple
-down-counter of seven static master-slave toggles with keepers counts 127 down to 3 and is
-loaded again at the falling edge after TERMINAL, and a state flop turns at that edge. The turn
-cell (``chop_clock_turn``) delays the state through two rppd and MIM sections, and its gates
-read the driven lines back, so SH rises only once both exchange paths are open and a path
-closes only once SH is low. PH and PHB turn at the middle of the delay line, inside the share.
-The cell holds 241 MOS (89 of them in the turn cell), two rppd resistors and three MIM
-capacitors, against 113 MOS in the first chop clock.
+The chop clock (``ip/chop_clock.spice``) divides CLK by 250 with no node held on charge
+(finding C5). It holds 241 sg13_hv MOS (89 in the turn cell ``chop_clock_turn``), two rppd
+resistors and three MIM capacitors, against 113 MOS in the first chop clock.
 
-- With the first synchroniser master bare, a CHOP edge while CLK was high drew the node slowly
-  through its switching point and ngspice stopped there in up to 7 of 12 runs. The master now
-  carries the smallest MIM capacitor (75 fF).
+- CHOP is taken by a static flip-flop at a falling clock edge. CHOP low forces the
+  synchroniser's master through a PMOS, and HOLD clears every other latch through an NMOS, so no
+  keeper is left to resolve during the supply ramp. A rise of CHOP waits for the next falling
+  edge. A fall passes at once while CLK is low (through the open slave) and at the next falling
+  edge while CLK is high, so a fall just before a rising edge can turn the lines back near the
+  quantiser's decision. CHOP must be low while the supply ramps. Held high through the ramp,
+  the chop clock came up in state 2 at every corner.
+- HOLD keeps the count clock high. The counter is a ripple down-counter of seven static toggles
+  (pass-gate master and slave with keepers, and an inverter that gives the master a strong copy
+  of the slave, 15 MOS a stage). It counts 127 down to 3 and is cleared in the clock-high half
+  of the cycle in which the count is 0 to 3 (TERMINAL). The state flop turns at the next falling
+  edge, 125 cycles after the previous turn and at the 126th falling edge after CHOP rises.
+- The gap comes from two sections of rppd (60 kohm) and MIM (0.3 pF), whose corners move the
+  product by -19 to +21 %, where rhigh spans 0.66 to 1.45 times nominal. PH and PHB turn at the
+  middle of the delay line. SH rises only once PSB and PXB are high, and a path closes only once
+  SHB is high, read through slow-falling inverters that add 2 to 4 ns of margin.
+
+Failures met:
+
+- With the synchroniser's master bare, a CHOP edge while CLK was high drew that node slowly
+  through its switching point, and ngspice stopped in 2 of 12 CHOP timings at typical (7 of 12
+  with a buffered clock). With a 75 fF MIM on the master, 0 of 42 runs stopped.
+- Without the 10 ns ramp marker, every run at typical with a 1 us or a 20 us ramp stopped, at
+  0.38 and 0.62 V, where the forcing from CHOP leaves subthreshold. None stopped with it.
+- An NMOS that also forced the synchroniser's slave fought the open slave's pass gate, and a
+  typical run stopped at CHOP's fall. It was removed.
+- When the gates read PS and PX directly, SH began to conduct 0.04 to 0.2 ns after the old path
+  let go. The slow-falling readers give 2.4 to 2.6 ns at the corners.
+- PS and PSB crossed 110 to 215 ps apart. With a buffer and wider drivers the skew is 70 to
+  90 ps.
 - The first delay line of 74 kohm a section held SH high for 26.7 ns at fast_hot, where the
-  model's SNR with that gap sat within its seed scatter of 84 dB. With 60 kohm a section, SH
-  is high for 21.6, 26.6 and 32.1 ns at fast_hot, typical and slow_cold (the turn deck), and
-  the model's gap (SH rising to the new path closing) is 25.9 to 36.2 ns.
-- The cell costs about 1.8 CPU-seconds a clock cycle with its load, four times the first chop
-  clock, because its static stages and keepers need many Newton iterations at each edge. The
-  first bench ran five state turns, two clock stops and a second rise of CHOP in the other half
-  of the clock cycle, about 900 cycles and 27 CPU-minutes a corner. It now runs one chop period
-  and lowers CHOP after the third turn (about 390 cycles). The second rise of CHOP, which showed
-  the release in the clock-low half, is no longer in the bench. One run of the longer bench
-  with the final cell at typical and slow_cold gave the first turn 126 falling edges after both
-  rises (0.37 and 0.81 of a cycle after a rising edge), SH high for 26.5 and 32.0 ns and every
-  other row met.
+  model's SNR sat within its seed scatter of 84 dB. 60 kohm a section gives 21.5 ns there.
+- The cell costs about 2 CPU-seconds a clock cycle. Looser tolerances (reltol 1e-3 or 5e-4,
+  trtol 20, chgtol 3e-14 or 1e-13) stopped the ramp, and one marker breakpoint an edge stopped
+  at a falling edge. The bench with two rises of CHOP (0.37 and 0.81 of a cycle after a rising
+  edge), two chop periods and both clock stops (771 cycles) took about 1,800 CPU-seconds a
+  corner, so the committed bench runs one rise and one chop period (about 390 cycles). The
+  second rise, in the clock-low half, is therefore not in CI.
 
-The ``chop_clock`` bench at fast_hot (``signoff sim``, 934 CPU-seconds while the host was busy)
-gave period 250 cycles, duty error -1.8e-5 %, SH high for 21.5 to 21.7 ns, PH turning 7.9 ns
-inside the share, 2.6 ns of break-before-make, the first turn 126 falling edges after CHOP
-rises, 1.8 ns from the falling clock edge to the first line edge, no reset or state error, and
-0.04 mV of hold droop with the clock stopped for 150 us.
+The longer bench on the final cell (``signoff sim``, one run a corner) gave, at typical,
+slow_cold and fast_hot: period 250.000 cycles, duty error -5.6e-5, -1.2e-4 and -1.8e-5 %, SH high
+for 26.5, 32.0 and 21.5 ns, PH turning 10.0, 12.3 and 7.9 ns inside the share, 2.51, 2.40 and
+2.57 ns of break-before-make, the first turn 126 falling edges after both rises, 1.95, 2.22 and
+1.76 ns to the first line edge, 0.042, 0.044 and 0.040 mV of hold droop, and no reset or state
+error. Over those three runs and 20 short runs (ramps of 1, 5 and 20 us, CHOP at three phases,
+the three corners) no transient stopped. The committed bench gave the same figures in the CI run
+of a68120f.
 
 Chop clock timing in the model
 ------------------------------
