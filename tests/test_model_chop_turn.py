@@ -7,7 +7,7 @@ import pytest
 from conftest import CASES, ROOT, write_table
 from model import characterise
 from model.characterise import DataError
-from test_model_characterise import environment, write_outputs
+from test_model_characterise import synthetic  # noqa: F401  (fixture)
 
 VDD = 3.3
 PERIOD = 1e-6
@@ -86,34 +86,24 @@ def test_break_before_make_is_not_counted_in_the_gap():
     assert delays == pytest.approx([10e-9, 10e-9], abs=0.05e-9)
 
 
-@pytest.fixture
-def synthetic_turn(tmp_path, monkeypatch):
-    """characterise() on synthetic outputs in place of ngspice."""
-    write_outputs(tmp_path)
-    for name, value in environment(tmp_path).items():
-        monkeypatch.setenv(name, value)
-    monkeypatch.setattr(characterise, "simulate", lambda deck, folder, setup, outputs, cpu=None: None)
-    return tmp_path
-
-
 def write_turn(folder, wave):
     write_table(folder / "chop_turn.dat", list(NAMES), [wave[name] for name in NAMES])
 
 
 @pytest.mark.parametrize("gaps", [(25e-9, 22e-9), (22e-9, 25e-9)])
-def test_longer_gap_is_taken_in_either_order(synthetic_turn, gaps):
-    write_turn(synthetic_turn, turn_run(delays=(4e-9, 6e-9), gaps=gaps))
+def test_longer_gap_is_taken_in_either_order(synthetic, gaps):
+    write_turn(synthetic, turn_run(delays=(4e-9, 6e-9), gaps=gaps))
     report = {}
-    parameters = characterise.characterise(synthetic_turn, report, chop=True)
+    parameters = characterise.characterise(synthetic, report, chop=True)
     assert parameters.chop_gap == pytest.approx(25e-9, abs=0.1e-9)
     assert parameters.chop_delay == pytest.approx(5e-9, abs=0.05e-9)
     assert report["chop_gap_ns"] == pytest.approx(25, abs=0.1)
     assert (report["chop_gap_1_ns"], report["chop_gap_2_ns"]) == pytest.approx(tuple(1e9 * gap for gap in gaps), abs=0.1)
 
 
-def test_plain_characterisation_leaves_the_turn_out(synthetic_turn):
+def test_plain_characterisation_leaves_the_turn_out(synthetic):
     report = {}
-    parameters = characterise.characterise(synthetic_turn, report)
+    parameters = characterise.characterise(synthetic, report)
     defaults = characterise.Parameters.__dataclass_fields__
     assert (parameters.chop_delay, parameters.chop_gap) == (defaults["chop_delay"].default,
                                                             defaults["chop_gap"].default)
@@ -159,20 +149,20 @@ def test_make_before_break_fails():
 
 @pytest.mark.parametrize("case, message", [("empty.dat", "is empty"), ("garbled.dat", "not a number"),
                                            ("ragged.dat", "values for"), (None, "cannot read")])
-def test_bad_turn_output(synthetic_turn, case, message):
+def test_bad_turn_output(synthetic, case, message):
     if case:
-        shutil.copy(CASES / case, synthetic_turn / "chop_turn.dat")
+        shutil.copy(CASES / case, synthetic / "chop_turn.dat")
     with pytest.raises(DataError, match=message) as error:
-        characterise.characterise(synthetic_turn, chop=True)
+        characterise.characterise(synthetic, chop=True)
     assert "chop_turn.dat" in str(error.value)
 
 
-def test_turn_output_without_share_column(synthetic_turn):
+def test_turn_output_without_share_column(synthetic):
     wave = turn_run()
     names = [name for name in NAMES if name != "sh"]
-    write_table(synthetic_turn / "chop_turn.dat", names, [wave[name] for name in names])
+    write_table(synthetic / "chop_turn.dat", names, [wave[name] for name in names])
     with pytest.raises(DataError, match="has no column sh"):
-        characterise.characterise(synthetic_turn, chop=True)
+        characterise.characterise(synthetic, chop=True)
 
 
 # DECK
