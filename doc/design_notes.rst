@@ -476,6 +476,17 @@ um2). The wider fingers met four rules of the kit's deck:
 - TGO.a: a tie must not cross the edge of its row's thick oxide.
 - M2.b: a tie via within 1 um of a lane via leaves a notch, so tie vias skip those places.
 
+The upper NMOS row (the OTA's input pair and NMOS cascodes, its CMFB pairs, the summing-node
+CMFB and chopper C's NMOS) stands as tall as the OTA's 20 um fingers, and every device in it
+starts at its lower edge. Those lower ends lay 22.9 um from the ties above and 30.7 um from
+those below, beyond the 20 um of LU.b. The kit's deck flags only an N+ active shape that lies
+wholly out of a tie's reach, so it passed these 16 shapes. The VSS lane under chopper C's clocks
+in the channel below that row now carries a ptap1 strip 7.9 um below the row's active areas,
+which also draws that lane as the clocks' shield. ``layout/core.py`` fails when any part of an
+N+ active shape outside the NWell lies more than 20 um from a substrate tie, sized in the deck's
+0.5 um octagon steps. The core's wiring capacitance rose from 4026 to 4042 fF (``signoff run
+signoff/core.toml``, extracted layout).
+
 Pair exchange in the core
 -------------------------
 

@@ -8,7 +8,9 @@ from a reading of the first cut on transistors, which also ran the loop and the 
 at crossings of process, passives, supply, temperature and vcm. U1 came from a run of CI on
 another host, C1 and C2 from a reading of the chopped mode before it was built, C3 from the
 model of the chopped mode once it was built, and C4 to C7 with the revision of C1 from a review
-of the chopped mode as first built, in which one reader checked the pair exchange. No limit was eased to resolve any of them.
+of the chopped mode as first built, in which one reader checked the pair exchange. L1 came
+from a check of the drawn core against the kit's latch-up rule taken over every part of an N+
+active shape. No limit was eased to resolve any of them.
 
 The summing-node CMFB trims the pair tails rather than the summing-node PMOS sources (see the
 design notes). The reading of the first cut worked that change through balance, stability,
@@ -227,3 +229,11 @@ start-up and overload and found it sound.
        simulates the turn cell alone. The plain-mode decks at the top level are still to be
        settled with the chop clock there.
      - ``.ci/run`` CPU recorded in the README; ``signoff/pending`` (chop_clock_top_level)
+   * - L1
+     - The lower ends of the upper NMOS row lay 22.9 um from the nearest substrate tie, beyond
+       the 20 um of LU.b, in 16 N+ active shapes. The kit's deck passed them, because it flags
+       only a shape wholly out of a tie's reach.
+     - serious
+     - A ptap1 strip runs under the VSS lane below that row, 7.9 um from its active areas, and
+       ``layout/core.py`` holds every part of N+ active outside the NWell to 20 um of a tie.
+     - ``make layout`` (the script's latch-up check), run by ``.ci/run``

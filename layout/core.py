@@ -445,7 +445,7 @@ def island(devices, channel):
         box("Metal1", x + 1.08, y_lane, x + 1.92, y_strip + 0.5)
         box("nBuLay", x + 0.76, y_lane, x + 2.24, y_strip + 0.5)   # one shape with the tie's
     box("NWell", x0 - 1.0, y_lane - 1.2, x1 + 2.5, y1 - above + 0.62)
-    channels[channel].ties.append(("ntap1", "VDD", x0 - 0.5, x1 + 2.0))
+    channels[channel].ties.append(("ntap1", "VDD", x0 - 0.5, x1 + 2.0, True))
 
 
 # pair array with its ring of dummies, and the tails beside rows 2 and 3
@@ -473,7 +473,7 @@ for r in range(6):
 thick_oxide(array)
 x0, _, x1, _ = extent(array)
 for r in range(6):
-    channels[f"array{r}"].ties = [("ptap1", "VSS", x0, x1)]
+    channels[f"array{r}"].ties = [("ptap1", "VSS", x0, x1, False)]
 
 # OTA, bias and CMFB rows, with the exchange right of the lower row and chopper C right of the
 # upper one
@@ -483,7 +483,7 @@ low_p, _ = row(EXCHANGE_P, y, "up", "array6", "lower", start=extent(low_n)[2] + 
 assert extent(low_p)[2] + 2.5 < x1 + 1.4, "the exchange reaches the capacitor taps"
 thick_oxide(n_low + low_n + low_p)
 island(low_p, "array6")
-channels["array6"].ties.append(("ptap1", "VSS", XA, extent(low_n)[2]))
+channels["array6"].ties.append(("ptap1", "VSS", XA, extent(low_n)[2], False))
 channels["lower"].y = y = extent(n_low)[3]
 y += channels["lower"].height
 n_high, _ = row(N_HIGH, y, "up", "lower", "middle", centres=middles[1:])
@@ -495,9 +495,13 @@ high_n, _ = row(CHOP_HIGH_N, y, "down", "lower", "middle", start=x_trunk + LANE 
 high_p, _ = row(CHOP_HIGH_P, y, "down", "lower", "middle", start=extent(high_n)[2] + 5.0)
 thick_oxide(n_high + high_n + high_p)
 island(high_p, "lower")
-channels["lower"].ties.append(("ptap1", "VSS", XA, extent(low_n + high_n)[2]))
+channels["lower"].ties.append(("ptap1", "VSS", XA, extent(low_n + high_n)[2], False))
+# The upper row stands as tall as the OTA's 20 um fingers, so the lower ends of its devices lie
+# more than 20 um from the ties above and below (LU.b). The channel's second VSS lane, the shield
+# under chopper C's clocks, carries a tie as well.
+channels["lower"].ties.append(("ptap1", "VSS", XA, extent(high_n)[2], True))
 channels["middle"].y = y = extent(n_high)[3]
-channels["middle"].ties.append(("ptap1", "VSS", XA, extent(high_n)[2]))
+channels["middle"].ties.append(("ptap1", "VSS", XA, extent(high_n)[2], False))
 y += channels["middle"].height
 p_row, _ = row(P_ROW, y, "down", "middle", "upper")
 thick_oxide(p_row)
@@ -505,7 +509,7 @@ channels["upper"].y = y = extent(p_row)[3]
 px0, py0, px1, _ = extent(p_row)
 # ties above and below, because fingers of 20 um reach beyond 20 um from either one (LU.a)
 for name in ("middle", "upper"):
-    channels[name].ties.append(("ntap1", "VDD", XA, px1))
+    channels[name].ties.append(("ntap1", "VDD", XA, px1, True))
 box("NWell", px0 - 1.0, channels["middle"].lane_y("VDD", from_above=True) - 1.2,
     px1 + 1.0, channels["upper"].lane_y("VDD") + 1.2)
 y += channels["upper"].height
@@ -552,8 +556,8 @@ for tap, channel in cap_taps:
 
 # substrate and well ties under their supply lane
 for channel in channels.values():
-    for kind, net, xa, xb in channel.ties:
-        y_lane = channel.lane_y(net, from_above=kind == "ntap1")   # a PMOS row stands above
+    for kind, net, xa, xb, upper in channel.ties:
+        y_lane = channel.lane_y(net, from_above=upper)
         half = 0.39 if kind == "ptap1" else 0.5
         place(pcell(kind, w=f"{xb - xa:.3f}u", l=f"{2 * half:g}u"), xa, y_lane - half)
 
@@ -628,6 +632,24 @@ for (name_a, y_a, x_a, net_a), (name_b, y_b, x_b, net_b) in zip(lane_vias, lane_
 for line in problems[:40]:
     print(line)
 assert not problems, f"{len(problems)} wiring conflicts"
+
+
+# LATCH-UP CHECK
+# The kit's deck passes an N+ active shape that touches the 20 um reach of a tie anywhere, so
+# every part of one is held to that reach here (LU.b).
+def drawn(name):
+    return db.Region(top.begin_shapes_rec(layout.layer(*name)))
+
+
+outside_well = db.Region(top.bbox()) - drawn((31, 0))
+n_active = (drawn((1, 0)) - drawn((14, 0))) & outside_well
+reach = (drawn((1, 0)) & drawn((14, 0)) & outside_well).merged()
+for _ in range(40):
+    reach = reach.sized(um(0.5), um(0.5), 2)   # 20 um in the deck's octagon steps
+far = (n_active - reach).merged()
+for part in list(far.each())[:40]:
+    print(f"N+ active beyond 20 um of a substrate tie: {part.bbox().to_dtype(layout.dbu)}")
+assert far.is_empty(), f"{far.count()} parts of N+ active beyond 20 um of a substrate tie"
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)

@@ -27,7 +27,9 @@ plain modulator and has no CHOP input yet.
 The core, both pairs with the exchange and chopper C and the first-integrator OTA with its
 CMFBs, is drawn by `layout/core.py` in 98,708 um2 (260.0 x 379.6 um). The four pair devices sit
 as four fingers each in a 4 x 4 common-centroid array with a ring of dummies, and every bench
-that holds the core simulates its extraction. The other blocks are schematics.
+that holds the core simulates its extraction. The script fails when any part of an N+ active
+area lies more than 20 um from a substrate tie (LU.b), which the kit's deck judges only by
+whole shapes. The other blocks are schematics.
 
 A Python model of the loop equations (`model/`) takes its parameters from block simulations at
 each corner and gives the THD and SNR that a transient on transistors can't reach, in both
