@@ -528,7 +528,7 @@ ten NMOS and ten PMOS switches, each row ordered state-1 path, share, state-2 pa
 moved next to the summing-node trunks. The six new control lines would have needed six more
 lanes (7.2 um of height, 100,568 um2), so they share the lanes of six OTA nets whose wiring ends
 left of x = 91 um, and the outline stays at 98,708 um2 (260.0 x 379.6 um). DRC is clean, LVS
-matches 84 devices and 27 ports, and the C-only extraction holds 4026 fF of wiring. The
+matches 84 devices and 27 ports, and the C-only extraction held 4026 fF of wiring. The
 square_slip and replica_slip patches were written again for the renamed gate nets.
 
 The state bench ``gm_chop`` holds state 1 (PS and PH high) and state 2 (PX high, PH low) and

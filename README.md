@@ -52,7 +52,7 @@ datasheet is `doc/datasheet.rst`.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-21 on a clean clone of a68120f, one
+Every figure below comes from the `.ci/run` of 2026-12-24 on a clean clone of e7dc8c4, one
 `signoff run` of each configuration at the three locked corners (typical: tt, 3.3 V, 27 C;
 slow_cold: ss, 3.0 V, -40 C, passives wcs; fast_hot: ff, 3.6 V, 85 C, passives bcs), and at the
 crossing that a project row names. The worst value over the corners is given with the place
@@ -70,7 +70,7 @@ value.
 | loop_gain | within +-3 % | 0.176 % | slow_cold | extracted core | `loop` |
 | loop_headroom | at least 0.4 V | 1.18 V | slow_cold | extracted core | `loop` |
 | loop_startup | at most 50 cycles | 9 cycles | slow_cold | extracted core | `loop` |
-| loop_offset (reported) | none | -0.013 mV | slow_cold | extracted core | `loop` |
+| loop_offset (reported) | none | -0.023 mV | slow_cold | extracted core | `loop` |
 | power | at most 1.3 mW | 0.799 mW | typical | extracted core | `loop` |
 | gm_match | at most 0.02 % | 1.2e-7 % | fast_hot | extracted core | `gm_match` |
 | gm_match_mc | at most 0.02 % | 0.0096 % | typical, sample 10 of 20 | extracted core | `gm_match` |
@@ -82,15 +82,15 @@ value.
 | model_thd | at most -72 dB | -85.0 dB | slow_cold | model | `model` |
 | model_thd_mc | at most -72 dB | -85.7 dB | typical, sample 7 of 20 | model | `model` |
 | model_thd_stretch (stretch) | at most -84 dB | -85.0 dB | slow_cold | model | `model` |
-| model_snr_stretch (stretch) | at least 84 dB | 78.3 dB, missed | fast_hot | model | `model` |
-| model_agree | at most 0.5 % | 0.074 % | slow_cold | model and extracted core | `agree` |
+| model_snr_stretch (stretch) | at least 84 dB | 78.2 dB, missed | fast_hot | model | `model` |
+| model_agree | at most 0.5 % | 0.099 % | slow_cold | model and extracted core | `agree` |
 | logic_bench | 0 failed checks | 0 of 2000 words | RTL | RTL | `logic_bench` |
 | logic_reset | 0 unknown outputs | 0 | RTL | RTL | `logic_reset` |
 | logic_violations | 0 | 0 | routed block | OpenROAD flow | `logic_flow` |
 | logic_slack_slow | at least 0 ns | 0.449 ns (hold) | slow, 5 % derate | routed block | `logic_flow` |
 | logic_slack_fast | at least 0 ns | 0.188 ns (hold) | fast, 5 % derate | routed block | `logic_flow` |
 | noise_filter (project row) | at least 10 nV/rtHz | 27.7 nV/rtHz | fast_hot, 85 C | extracted core | `noise` |
-| loop_gain_fast_cold (project row) | within +-3 % | 0.016 % | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
+| loop_gain_fast_cold (project row) | within +-3 % | -0.048 % | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
 | loop_headroom_fast_cold (project row) | at least 0.4 V | 1.32 V | ff, -40 C, 3.0 V, vcm 1.9 V | extracted core | `loop` |
 | gm_match_mc_fast_cold (project row) | at most 0.02 % | 0.0125 % | ff, -40 C, sample 10 of 20 | extracted core | `gm_match` |
 | gm_chop (project row) | at most 0.02 % | 1.3e-7 % | fast_hot, worse exchange state | extracted core | `gm_chop` |
@@ -105,13 +105,13 @@ value.
 | chop_first_edge (project row) | 126 edges | 126 | every corner | schematic | `chop_clock` |
 | chop_delay (project row) | at most 20 ns | 2.22 ns | slow_cold | schematic | `chop_clock` |
 | chop_hold (project row) | at most 5 mV | 0.044 mV | slow_cold | schematic | `chop_clock` |
-| model_thd_chop (project row) | at most -72 dB | -84.8 dB | fast_hot | model | `model_chop` |
-| model_thd_chop_mc (project row) | at most -72 dB | -85.2 dB | typical, sample 8 of 20 | model | `model_chop` |
-| model_snr_chop (project row) | at least 84 dB | 84.8 dB | fast_hot (86.1 typical, 90.0 slow_cold) | model | `model_chop` |
+| model_thd_chop (project row) | at most -72 dB | -84.6 dB | slow_cold | model | `model_chop` |
+| model_thd_chop_mc (project row) | at most -72 dB | -85.7 dB | typical, sample 7 of 20 | model | `model_chop` |
+| model_snr_chop (project row) | at least 84 dB | 84.7 dB | fast_hot (86.7 typical, 88.8 slow_cold) | model | `model_chop` |
 | core_match (`signoff/core.toml`) | at most 0.02 % | 1.2e-7 % | fast_hot | extracted core | `gm_match` |
 
 `signoff/core.toml` also passes DRC with no error, LVS (84 devices, 27 ports) and the
-C-only extraction (4026 fF of wiring), and gives the core's area as 98,708 um2. The planted
+C-only extraction (4042 fF of wiring), and gives the core's area as 98,708 um2. The planted
 faults are caught: `replica_slip` (a schematic slip in the core, by LVS), `square_slip` (a
 layout slip in the pair array, by LVS), `exchange_slip` (a state-2 switch of the exchange drawn
 onto the wrong pair gate line, by gm_chop), `int2_cm_cap_slip` (int2's common-mode capacitors a
@@ -213,17 +213,17 @@ into figures.
 
 CPU times are for one ngspice thread at the typical corner with the extracted core, from
 single runs of each bench with signoff's own set-up included. One loop transient took 568 CPU-s
-(226,588 iterations) at typical while CI kept the other cores busy, against 559 s for the old
-netlist's deck beside it, and about 14.5 minutes of wall time in CI. No run on an idle host was
-made this time (423 s before the choppers). The loop bench has 60 minutes, at least twice the
-wall time of its two transients with every core busy. `.ci/run` prints the time of each
-configuration. In the last run on a clean clone (a68120f) the sign-off of `signoff/core.toml`
-took 32 s and that of `signoff/gumsigma.toml` 3548 s on 8 cores, and the whole of `.ci/run`
-took 3766 s (63 minutes) and 317 CPU-minutes (18,778 s user and 230 s system), while other
-simulations shared the host for most of the run. That is over the budget of about 200
-CPU-minutes that lets CI finish within 120 minutes on a 2-core machine. The new chop clock
-bench (about 15 CPU-minutes a corner) and the slower loop transients under load account for
-most of it, and no run on an idle host was made.
+(226,588 iterations) at typical in the CI run of a68120f while other simulations shared the
+host, against 559 s for the old netlist's deck beside it (423 s before the choppers). The loop
+bench has 60 minutes, at least twice the wall time of its two transients with every core busy.
+`.ci/run` prints the time of each configuration. In the last run on a clean clone (e7dc8c4,
+2026-12-24, 8 cores, no other load) the sign-off of `signoff/core.toml` took 12 s and that of
+`signoff/gumsigma.toml` 898 s, and the whole of `.ci/run` took 994 s (17 minutes) and 112
+CPU-minutes (6,620 s user and 120 s system). With every core busy, the loop bench took 685 to
+707 s of wall time a corner and the chop clock bench 352 to 373 s. The run of a68120f, with
+other simulations on the host for most of it, took 3766 s and 317 CPU-minutes, over the budget
+of about 200 CPU-minutes that lets CI finish within 120 minutes on a 2-core machine. The chop
+clock bench and the loop transients are the levers, and the chopped loop is still to come.
 
 ## Files
 
