@@ -10,7 +10,7 @@ import pytest
 from conftest import CASES, ROOT, write_table
 from model import characterise
 from model.characterise import DataError, SimulationError, Setup
-from test_post_noise import write_raw
+from test_post_noise import write_excerpt, write_raw
 
 VDD = 3.3
 PERIOD = 1e-6
@@ -369,12 +369,14 @@ def test_off_balance(synthetic, name):
 
 
 @pytest.mark.parametrize("output", ["noise.raw", "noise_full.raw"])
-@pytest.mark.parametrize("case, message", [("noise_excerpt.raw", "x41.nsg13_hv_nmos belongs to no device"),
+@pytest.mark.parametrize("case, message", [(write_excerpt, "x41.nsg13_hv_nmos belongs to no device"),
                                            ("empty.dat", "is empty"), (None, "cannot read")])
 def test_bad_noise_breakdown(synthetic, output, case, message):
     path = synthetic / output
     path.unlink()
-    if case:
+    if callable(case):
+        case(path)
+    elif case:
         shutil.copy(CASES / case, path)
     with pytest.raises(DataError, match=message) as error:
         characterise.characterise(synthetic)

@@ -123,8 +123,33 @@ def write_raw(path, names, columns, plotname="Noise Spectral Density Curves"):
     return path
 
 
-def test_raw_file_of_ngspice():
-    path, names, values = noise_density.read_raw(CASES / "noise_excerpt.raw")
+# Names as ngspice 45 writes them for one kit MOS and one rhigh: a flicker term twice, and
+# terms with spaces. The values are made up, each total the root sum of its terms.
+MOS_TERMS = ["flicker", "flicker", "ibd", "ibs", "idid", "ididedge", "igd", "igig", "igs", "rbulk",
+             "rdrain", "rgate", "rjund", "rjuns", "rsource", "rwell"]
+RESISTOR_TERMS = ["body 1/f noise", "body thermal noise", "end 1 parasitic shot noise",
+                  "end 1 resistance thermal noise", "end 2 parasitic shot noise",
+                  "end 2 resistance thermal noise"]
+
+
+def write_excerpt(path):
+    """An ASCII raw file of the .noise breakdown of one MOS and one resistor at three points."""
+    frequency = np.array([10, 10 ** 2.5, 1e4])
+    mos = [(k + 1) * 1e-6 / np.sqrt(frequency) for k in range(len(MOS_TERMS))]
+    resistor = [(k + 2) * 1e-7 * np.ones(3) for k in range(len(RESISTOR_TERMS))]
+    mos_total = np.sqrt(np.sum(np.square(mos), axis=0))
+    resistor_total = np.sqrt(np.sum(np.square(resistor), axis=0))
+    output = np.hypot(mos_total, resistor_total)
+    names = (["frequency", "inoise_spectrum", "onoise_n.xdut.x41.nsg13_hv_nmos"]
+             + [f"onoise_n.xdut.x41.nsg13_hv_nmos_{term}" for term in MOS_TERMS]
+             + ["onoise_n.xdac.xr1p.nr1"] + [f"onoise_n.xdac.xr1p.nr1_{term}" for term in RESISTOR_TERMS]
+             + ["onoise_spectrum"])
+    columns = [frequency, output / 40, mos_total, *mos, resistor_total, *resistor, output]
+    return write_raw(path, names, columns)
+
+
+def test_raw_file_of_ngspice(tmp_path):
+    path, names, values = noise_density.read_raw(write_excerpt(tmp_path / "noise.raw"))
     assert values.shape == (3, 27)
     assert names[:3] == ["frequency", "inoise_spectrum", "onoise_n.xdut.x41.nsg13_hv_nmos"]
     assert names[3] == names[4] == "onoise_n.xdut.x41.nsg13_hv_nmos_flicker"
@@ -147,8 +172,8 @@ def test_raw_file_of_ngspice():
     (lambda text: "", "is empty"),
 ])
 def test_garbled_raw_fails(tmp_path, edit, message):
-    path = tmp_path / "noise.raw"
-    path.write_text(edit((CASES / "noise_excerpt.raw").read_text()))
+    path = write_excerpt(tmp_path / "noise.raw")
+    path.write_text(edit(path.read_text()))
     with pytest.raises(noise_density.DataError, match=message):
         noise_density.read_raw(path)
 
