@@ -12,7 +12,7 @@ OUT = "build/layout/core.gds"
 LAYERS = {
     "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0),
+    "NWell": (31, 0), "nBuLay": (32, 0), "ThickGateOx": (44, 0), "Activ": (1, 0), "pSD": (14, 0),
 }
 PINS = {"Metal2": (10, 2), "Metal3": (30, 2)}
 
@@ -638,12 +638,12 @@ assert not problems, f"{len(problems)} wiring conflicts"
 # The kit's deck passes an N+ active shape that touches the 20 um reach of a tie anywhere, so
 # every part of one is held to that reach here (LU.b).
 def drawn(name):
-    return db.Region(top.begin_shapes_rec(layout.layer(*name)))
+    return db.Region(top.begin_shapes_rec(layer[name]))
 
 
-outside_well = db.Region(top.bbox()) - drawn((31, 0))
-n_active = (drawn((1, 0)) - drawn((14, 0))) & outside_well
-reach = (drawn((1, 0)) & drawn((14, 0)) & outside_well).merged()
+outside_well = db.Region(top.bbox()) - drawn("NWell")
+n_active = (drawn("Activ") - drawn("pSD")) & outside_well
+reach = (drawn("Activ") & drawn("pSD") & outside_well).merged()
 for _ in range(40):
     reach = reach.sized(um(0.5), um(0.5), 2)   # 20 um in the deck's octagon steps
 far = (n_active - reach).merged()
